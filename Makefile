@@ -1,0 +1,53 @@
+# davtrng build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/davtrng.toml
+CELLS := bias noise_amp chargepump comparator ring tspc_div2
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim run test pytest logic signoff clean
+
+all: run
+
+# Netlist every leaf cell as a subcircuit
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# Compile the control logic for co-simulation
+cosim: build/logic/davtrng_ctrl.vvp
+
+build/logic/davtrng_ctrl.vvp: rtl/davtrng_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# Run the whole circuit at tt and print the strobed bits
+run: netlist cosim
+	signoff sim $(CONFIG) top --corner tt
+	@echo "bits strobed at tt: $$(cat build/signoff/davtrng.sim.top/spec/top/tt/bits.txt)"
+
+# Measurement tests, logic bench, then the whole sign-off
+test: netlist cosim pytest logic signoff
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Run the control logic testbench in Icarus
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/davtrng_ctrl_tb.vvp rtl/davtrng_ctrl.sv rtl/tb/davtrng_ctrl_tb.sv
+	vvp -n build/logic/davtrng_ctrl_tb.vvp
+
+clean:
+	rm -rf build

@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Slow-clock jitter from the .noise spectrum on Cint"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.noise import jitter_estimate, period_sigma  # noqa: E402
+from meas.raw import RawFileError, read_raw  # noqa: E402
+from meas.wave import edges  # noqa: E402
+
+VREF = 0.9
+WINDOW_FRACTION = 0.7
+SKIP_PERIODS = 2
+MIN_PERIODS = 5
+CELL_PREFIXES = ("xbias.", "xamp.", "xpump.", "xcomp.")
+DIVIDER_RESISTOR = "xamp.xr1."
+FAILURE_PATTERNS = re.compile(
+    r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
+    r"gmin stepping failed|source stepping failed|no such vector|cannot open|not found",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"jitter: {message}", flush=True)
+
+
+def environment():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment is incomplete ({error})") from None
+    return work, header, netlist, vdd
+
+
+def common_lines(title, header, netlist, vdd):
+    return [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'slow_osc.spice'}",
+        "",
+        "* supplies and bench sources",
+        f"Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vref_src vref_src 0 {VREF} ac 1",
+        "Rref vref_src vref 1k",
+        "Iibias vdd ibias 5u",
+        "Ribias vdd ibias 10meg",
+        "",
+        "* bias with the unused ring output loaded",
+        "Xbias vdd vss ibias enable ib_amp ib_pump ib_comp ib_ring bias",
+        "Rring ib_ring 0 100k",
+    ]
+
+
+def transient_deck(work, header, netlist, vdd):
+    lines = common_lines("jitter transient: whole slow oscillator from enable", header, netlist, vdd)
+    lines += [
+        f"Venable enable 0 pwl(0 0 1u 0 1.005u {vdd})",
+        "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
+        "Csclk sclk 0 10f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(sclk) v(xslow.vint)",
+        "tran 5n 90u",
+        f"write {work / 'tran.raw'} v(sclk) v(xslow.vint)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(work, header, netlist, vdd):
+    lines = common_lines("jitter noise: open noise path held at vref", header, netlist, vdd)
+    lines += [
+        f"Venable enable 0 {vdd}",
+        "Vhold hold 0 0",
+        "Vdn dn 0 0",
+        "",
+        "* noise path, pump sourcing, comparator input as load",
+        "Xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp",
+        "Xpump vdd vss ib_pump dn enable vint chargepump",
+        "Xcomp vdd vss ib_comp vref vint comp_out comparator",
+        "Ccomp_out comp_out 0 5f",
+        ".nodeset v(comp_out)=0",
+        "",
+        "* hold vint at the triangle centre",
+        "Lhold vint vref_src 1k",
+        "",
+        "* KLU gives wrong .noise results",
+        ".option sparse",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* pump current from both pump states",
+        "op",
+        "let tia_offset_mv = (v(tia_out) - v(vref))*1000",
+        "let current_up = i(lhold)",
+        "echo \"op_tia_offset_mv = $&tia_offset_mv\"",
+        "echo \"op_current_up = $&current_up\"",
+        f"alter vdn dc = {vdd}",
+        "op",
+        "let current_down = i(lhold)",
+        "echo \"op_current_down = $&current_down\"",
+        "alter vdn dc = 0",
+        "",
+        "* spectra at vint, tia_out and the OTA input",
+        "noise v(vint) vref_src dec 40 100 100meg 1",
+        "setplot previous",
+        f"write {work / 'noise_vint.raw'}",
+        "noise v(tia_out) vref_src dec 40 100 100meg 1",
+        "setplot previous",
+        f"write {work / 'noise_tia.raw'}",
+        "noise v(xamp.ota_in) vref_src dec 40 100 100meg 1",
+        "setplot previous",
+        f"write {work / 'noise_ota.raw'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_decks(work, decks):
+    jobs = []
+    for name, text in decks.items():
+        deck = work / f"{name}.sp"
+        deck.write_text(text)
+        log(f"running {deck.name}")
+        handle = open(work / f"{name}.log", "w")
+        jobs.append((name, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work,
+                                                    stdout=handle, stderr=subprocess.STDOUT)))
+    outputs = {}
+    for name, handle, process in jobs:
+        code = process.wait()
+        handle.close()
+        text = (work / f"{name}.log").read_text(errors="replace")
+        failure = FAILURE_PATTERNS.search(text)
+        if code != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit code {code}"
+            raise BenchError(f"ngspice run {name} failed ({reason}), see {work / (name + '.log')}")
+        outputs[name] = text
+    return outputs
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the noise run printed no single value for {name}")
+    return float(found[0])
+
+
+def spectral_plot(path):
+    for plot in read_raw(path):
+        if "frequency" in plot.vectors and any(key.startswith("onoise") for key in plot.vectors):
+            return plot
+    raise BenchError(f"{path} holds no noise spectrum")
+
+
+def contributions(plot):
+    """Leaf noise sources of the cells, split into thermal and flicker."""
+    thermal, flicker = [], []
+    for key, vector in plot.vectors.items():
+        if not key.startswith(("onoise.", "onoise_")) or key == "onoise_spectrum":
+            continue
+        path = key[len("onoise."):]
+        if path[1:2] == ".":
+            path = path[2:]
+        if not path.startswith(CELL_PREFIXES):
+            continue
+        density2 = np.abs(vector) ** 2
+        if key.startswith("onoise_"):
+            # resistor sources end in _thermal or _1overf, the bare name is their sum
+            if key.endswith("_thermal"):
+                thermal.append(density2)
+            elif key.endswith("_1overf"):
+                flicker.append(density2)
+            continue
+        # Take channel and terminal-resistance noise of a transistor as thermal and leave out its gate
+        # shot noise (.igs, .igd, .igb) and its bare name, which is the sum of the others.
+        leaf = key.rsplit(".", 1)[-1]
+        if leaf == "1overf":
+            flicker.append(density2)
+        elif leaf in ("id", "rd", "rs", "rg") or leaf.startswith("rb"):
+            thermal.append(density2)
+    if not thermal:
+        raise BenchError("no thermal noise contribution of the cells was found")
+    total = np.abs(plot["onoise_spectrum"]) ** 2
+    return np.sum(thermal, axis=0), (np.sum(flicker, axis=0) if flicker else np.zeros_like(total)), total
+
+
+def divider_density(plot):
+    keys = [key for key in plot.vectors if key.startswith("onoise_r." + DIVIDER_RESISTOR) and key.endswith("_thermal")]
+    if not keys:
+        raise BenchError(f"no thermal noise of the divider resistor {DIVIDER_RESISTOR} in plot {plot.name}")
+    return np.sqrt(np.sum([np.abs(plot[key]) ** 2 for key in keys], axis=0))
+
+
+def falling_corner(freq, response, reference):
+    """First frequency above the peak where response falls below reference / sqrt(2)."""
+    level = reference / np.sqrt(2)
+    start = int(np.argmax(response))
+    below = np.nonzero(response[start:] < level)[0]
+    if below.size == 0:
+        raise BenchError("the response never falls 3 dB inside the sweep")
+    k = start + below[0]
+    return float(np.exp(np.interp(np.log(level), np.log(response[[k, k - 1]]), np.log(freq[[k, k - 1]]))))
+
+
+def rising_corner(freq, response, reference):
+    """Last frequency below the plateau where response rises through reference / sqrt(2)."""
+    level = reference / np.sqrt(2)
+    below = np.nonzero(response < level)[0]
+    if below.size == 0 or below[0] != 0:
+        raise BenchError("the high-pass corner lies outside the sweep")
+    k = below[-1]
+    return float(np.exp(np.interp(np.log(level), np.log(response[[k, k + 1]]), np.log(freq[[k, k + 1]]))))
+
+
+def transient_figures(path):
+    plots = read_raw(path)
+    plot = plots[0]
+    time = np.real(plot["time"])
+    sclk = np.real(plot["v(sclk)"])
+    vint = np.real(plot["v(xslow.vint)"])
+
+    # frequency from the rising slow-clock edges
+    level = 0.5 * (np.max(sclk) + np.min(sclk))
+    rise = edges(time, sclk, level, rising=True)
+    if rise.size < SKIP_PERIODS + MIN_PERIODS + 1:
+        raise BenchError(f"only {rise.size} rising sclk edges in the transient, "
+                         f"{SKIP_PERIODS + MIN_PERIODS + 1} are needed")
+    used = rise[SKIP_PERIODS:]
+    fs = (used.size - 1) / (used[-1] - used[0])
+
+    # Take the ramp window from the triangle itself, because comparator offset under mismatch
+    # can move both thresholds by tens of millivolts away from vref.
+    start = used[0]
+    settled = vint[time >= start]
+    bottom, top = np.min(settled), np.max(settled)
+    centre = 0.5 * (top + bottom)
+    half = WINDOW_FRACTION * 0.5 * (top - bottom)
+    low, high = centre - half, centre + half
+    slopes = []
+    for rising in (True, False):
+        first = edges(time, vint, low if rising else high, rising=rising)
+        second = edges(time, vint, high if rising else low, rising=rising)
+        first = first[first >= start]
+        for t0 in first:
+            later = second[second > t0]
+            if later.size:
+                slopes.append((high - low) / (later[0] - t0))
+    if len(slopes) < 2 * MIN_PERIODS:
+        raise BenchError(f"only {len(slopes)} clean ramps between {low:.3f} and {high:.3f} V")
+    return fs, float(np.mean(slopes)), used.size - 1
+
+
+def main():
+    work, header, netlist, vdd = environment()
+    work.mkdir(parents=True, exist_ok=True)
+    if not (ROOT / "spice" / "slow_osc.spice").is_file():
+        raise BenchError("spice/slow_osc.spice is missing")
+
+    # run the transient and the noise decks side by side
+    outputs = run_decks(work, {
+        "tran": transient_deck(work, header, netlist, vdd),
+        "noise": noise_deck(work, header, netlist, vdd),
+    })
+
+    # slow-clock frequency and triangle slope
+    log("reading the transient")
+    fs, slope, periods = transient_figures(work / "tran.raw")
+    log(f"{periods} periods measured")
+
+    # operating point
+    noise_log = outputs["noise"]
+    tia_offset_mv = echoed(noise_log, "op_tia_offset_mv")
+    current_up = echoed(noise_log, "op_current_up")
+    current_down = echoed(noise_log, "op_current_down")
+    ich = 0.5 * (current_up - current_down)
+    vint_dc = 0.5 * (current_up + current_down)
+    if ich <= 0:
+        raise BenchError(f"the pump current from the operating points is not positive ({ich:g} A)")
+
+    # spectra
+    log("reading the noise spectra")
+    vint_plot = spectral_plot(work / "noise_vint.raw")
+    tia_plot = spectral_plot(work / "noise_tia.raw")
+    ota_plot = spectral_plot(work / "noise_ota.raw")
+    freq = np.real(vint_plot["frequency"])
+    thermal2, flicker2, total2 = contributions(vint_plot)
+    if np.any(thermal2 + flicker2 > total2 * (1 + 1e-6)):
+        raise BenchError("the noise contributions add up to more than the total")
+
+    sigma = jitter_estimate(freq, np.sqrt(thermal2), fs, slope)
+    flicker = jitter_estimate(freq, np.sqrt(flicker2), fs, slope)
+    period = period_sigma(freq, np.sqrt(thermal2), fs, slope)
+
+    # closed-loop bandwidth, tap to tia_out, from the divider resistor's own noise
+    tia_divider = divider_density(tia_plot)
+    loop_bw = falling_corner(freq, tia_divider, tia_divider[0])
+
+    # Cc/Rb high-pass from the same source seen at the OTA input
+    coupling = divider_density(ota_plot) / tia_divider
+    plateau_band = (freq > 5 * fs) & (freq < 20 * fs)
+    plateau = float(np.median(coupling[plateau_band]))
+    highpass = rising_corner(freq, coupling, plateau)
+
+    # OTA transconductance over the pump current, with Cint from the slope
+    vint_divider = divider_density(vint_plot)
+    band = (freq > fs) & (freq < 2 * fs)
+    gm_over_ich = float(np.median(vint_divider[band] / divider_density(ota_plot)[band] * 2 * np.pi * freq[band])) / slope
+
+    figures = {
+        "sigma_ns": sigma * 1e9,
+        "flicker_ns": flicker * 1e9,
+        "period_sigma_ns": period * 1e9,
+        "fs_khz": fs / 1e3,
+        "slope_v_per_us": slope / 1e6,
+        "loop_bw_khz": loop_bw / 1e3,
+        "highpass_khz": highpass / 1e3,
+        "tia_offset_mv": tia_offset_mv,
+        "gm_over_ich": gm_over_ich,
+        "ich_ua": ich * 1e6,
+        "vint_dc_na": vint_dc * 1e9,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, RawFileError, ValueError, OSError) as error:
+        print(f"jitter: error: {error}", file=sys.stderr)
+        sys.exit(1)

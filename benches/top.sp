@@ -1,0 +1,81 @@
+davtrng whole circuit in bypass with its control logic
+
+.include $ROOT/spice/slow_osc.spice
+.include $ROOT/spice/fast_osc.spice
+.include $ROOT/spice/davtrng.spice
+
+.param code=0
+.param b0 = {code - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+
+* Supplies, the macro on its own source
+vdut vdd_dut 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* Bias current and reference through real source impedances
+ibias_src vdd_bench ibias 5u
+rbias_src vdd_bench ibias 10meg
+vref_src vref_bench 0 0.9
+rref_src vref_bench vref 1k
+
+* Enable with a real edge
+venable enable_drive 0 pwl(0 {vdd} 20n {vdd} 25n 0 0.2u 0 0.205u {vdd})
+xenable enable_drive 0 0 vdd_bench vdd_bench enable sky130_fd_sc_hd__buf_2
+
+xdut vdd_dut 0 ibias vref enable trim0 trim1 trim2 trim3 trim4 sclk fclk raw davtrng
+
+* Clocks and raw to the logic through kit buffers
+xbuf_fclk fclk 0 0 vdd_bench vdd_bench fclk_buf sky130_fd_sc_hd__buf_2
+xbuf_sclk sclk 0 0 vdd_bench vdd_bench sclk_buf sky130_fd_sc_hd__buf_2
+xbuf_raw raw 0 0 vdd_bench vdd_bench raw_buf sky130_fd_sc_hd__buf_2
+
+* Bypass word from the code
+vbypass bypass 0 {vdd}
+vcode4 code4 0 {vdd*b4}
+vcode3 code3 0 {vdd*b3}
+vcode2 code2 0 {vdd*b2}
+vcode1 code1 0 {vdd*b1}
+vcode0 code0 0 {vdd*b0}
+
+* Control logic in Icarus, with explicit bridge delays
+.model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/davtrng_ctrl.vvp"]
+ain [fclk_buf enable sclk_buf raw_buf bypass code4 code3 code2 code1 code0]
++ [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
+actrl [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] control
+aout [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [bit_logic strobe_logic ready_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] to_analog
+
+* Logic outputs through kit buffers
+xbuf_bit bit_logic 0 0 vdd_bench vdd_bench bit sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_logic 0 0 vdd_bench vdd_bench strobe sky130_fd_sc_hd__buf_2
+xbuf_ready ready_logic 0 0 vdd_bench vdd_bench ready sky130_fd_sc_hd__buf_2
+xbuf_trim4 trim4_logic 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_logic 0 0 vdd_bench vdd_bench trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_logic 0 0 vdd_bench vdd_bench trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_logic 0 0 vdd_bench vdd_bench trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_logic 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
+
+* Stop after ready plus two slow periods at ss_cold, the slowest corner. At
+* code 31 the run serves only the supply figure at tt, which needs one whole
+* period after ready, and a longer run there would cost most of the CI time.
+.param tstop = {code > 15 ? 33u : 52u}
+
+* Cap the step at 0.5 ns. With 1 ns or more the TSPC divider's dynamic nodes
+* and the kit flops lose their state in simulation at ff_hot, and FCLK shows
+* periods from 17 to 400 ns where the ring gives a steady 162 ns.
+.tran 0.5n {tstop} 0 0.5n
+.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut)
+
+.control
+set num_threads=1
+run
+write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut)
+echo "top run done"
+.endc
+.end

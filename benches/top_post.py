@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# Top bench figures
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import bits, raw, wave  # noqa: E402
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = vdd / 2
+    print(f"reading {run_dir / 'top.raw'}", file=sys.stderr)
+    plot = raw.find_plot(raw.read_raw(run_dir / "top.raw"), "transient")
+    time = plot["time"].real
+
+    # Score the strobed bits
+    result = bits.check_bits(time, plot["v(sclk)"], plot["v(raw)"], plot["v(strobe)"],
+                             plot["v(bit)"], plot["v(ready)"], level)
+    (run_dir / "bits.txt").write_text("".join(str(value) for value in result.bits) + "\n")
+
+    # Average supply current over whole slow periods after ready
+    slow = wave.edges(time, plot["v(sclk)"], level, rising=True)
+    after = slow[slow > result.ready_time]
+    idd = -bits.mean_over_periods(time, plot["i(vdut)"], after)
+
+    # Find the slow edge that released the hold, after the first edge since
+    # the flops settle from their power-up state while enable is low
+    hold_fall = wave.edges(time, plot["v(xdut.xslow.hold)"], level, rising=False)
+    hold_fall = hold_fall[hold_fall > slow[0]]
+    if hold_fall.size != 1:
+        raise wave.WaveformError(f"hold fell {hold_fall.size} times, once expected")
+    hold_edge = int((slow < hold_fall[0]).sum())
+
+    print(f"ready_us = {result.ready_time * 1e6:.4f}")
+    print(f"hold_release_edge = {hold_edge}")
+    print(f"bits_scored = {result.slow_edges}")
+    print(f"bits_ok_ratio = {result.ok_ratio:.6f}")
+    print(f"early_strobes = {result.early_strobes}")
+    print(f"idd_ma = {idd * 1e3:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (raw.RawFileError, wave.WaveformError, KeyError, OSError) as error:
+        print(f"top bench: {error}", file=sys.stderr)
+        sys.exit(1)

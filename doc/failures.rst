@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while the first cut was built is kept here with its cause and fix.
+
+Fast oscillator
+---------------
+
+Ring tuning range far too wide
+   FCLK went from 11.2 MHz at code 0 to 82 MHz at code 31 at tt, a factor of 7.3 for a current ratio of 4.1. Short-channel starved inverters fight for longer at low current, so the delay grew faster than 1/I, and stages with only parasitic load made it worse. Every stage now carries a cap_mim_m3_1 load of about 12.5 fF, the inverters use L = 0.35 um, k is 9 and the starving devices are four units wide. FCLK now spans 7.8 to 33.8 MHz at tt.
+
+Spurious FCLK pulses at ff_hot, code 0
+   The duty cycle read 4.9 % because of 0.8 ns pulses on fclk. At ff and 125 C the TSPC dynamic nodes leaked away within the 20 to 40 ns clock phases of the slow ring. A weak keeper now holds q from qb, and the off devices that leak onto s1 and s2 (M2, M4, M5) use L = 0.5 um. Duty is back to 50.0 %.
+
+Noise amplifier
+---------------
+
+Amplifier loop gain of 4 dB
+   pfet_01v8 has a threshold near 1.05 V at L = 2 to 8 um, which left the first stage in triode at 1.8 V. The mirrors and the second stage use pfet_01v8_lvt.
+
+Phase margin of 65 degrees at ss_cold
+   The R3 string, in units of W = 1.41 um and L = 21 um, put about 0.56 pF of distributed poly capacitance inside the feedback path, which cost about 20 degrees at the crossing. Units of W = 0.69 um and L = 9.7 um keep the same 5 kOhm and give 73 degrees.
+
+OTA gm/Ich of 28 /V at ff_hot
+   With a 1.5 uA tail the lvt pair's slope factor in weak inversion (near 1.4) left gm/Ich below the 33 /V budget at 125 C. The tail is 1.75 uA (3.5 Ich) with W/L = 10, which gives 36 /V at ff_hot.
+
+Slow oscillator
+---------------
+
+Charge pump ramp stuck near 0.4 V
+   The down switch and its dump switch had their gates swapped, so the up and down currents cancelled. The switch on vint now takes dn and the dump switch takes its complement.
+
+Comparator hysteresis moving with temperature
+   Hysteresis set by cross-coupled loads alone (load ratio 2 or 3 with degeneration) moved from 0.49 V at tt to 0.39 V at ff_hot, because the trip point followed the effective load ratio. The loads are now equal, and a 1 uA hysteresis current steered by the output between the two tails across 260 kOhm of res_high_po sets the window. Hysteresis is 0.289 to 0.296 V over the three corners.
+
+Slow clock spread of 5 % under mismatch at ss_cold
+   Thirty mismatch samples at ss_cold gave 140 to 199 kHz, below the 150 kHz limit on one sample. Measured alone, the comparator's hysteresis had a sigma of 18.7 mV of 0.31 V (6 %), because its cross-coupled and diode loads were equal 1 x 1 um devices, which left the load on the edge of latching so that their mismatch added or removed hysteresis. The pump added 2.8 % (the bias PMOS mirror 2 %, the up and down units 3.9 and 2.7 %). The cross-coupled loads are now half the diode (1 x 2 against 2 x 2 um), the comparator mirror units 8 x 8 um, the bias mirror 32 x 8 um and the pump units 4 x 16 um. Hysteresis sigma is 4.5 mV, and the 30 samples give 164.5 to 181.7 kHz.
+
+Comparator too slow with larger loads
+   4 x 4 um comparator loads halved the hysteresis spread but raised the delay to 300 ns against the 100 ns budget, because the load gate capacitance grows with area while the loads carry 1 uA. They were dropped for the 0.5 load ratio above, which gives 4 to 39 ns.
+
+Hold release flops losing state
+   The two sky130_fd_sc_hd__dfrbp_1 of the hold release missed the first SCLK edge, released on the first edge or flipped back on a later one, depending on the corner and solver settings. The kit flop netlist loses its latch state across a fast clock edge when the time step is coarse. The slow benches use Gear integration, reltol of 1e-4 and a 1 ns step cap, and check that hold is high before the second edge and low after it.
+
+OTA sinking the pump current at start
+   With enable low, vint sat at 0.22 V instead of vss and the clamp sank 33 uA (operating point of the jitter transient at tt). After enable, at ss_cold the first edge came about 4 us late, and after the slow cells were enlarged the triangle never rose at three crossing corners at 1.62 V. The OTA output was wired straight to vint. With vint near vss MO1 sits in triode with its drain below the tail, so the tail draws the whole pump current out of Cint, and with the tail off MO3 feeds MO2, the tail and MO1 backwards into the clamp. A header on the OTA mirror driven by hold was tried first and failed, because the tail then drew its whole 1.75 uA from vint. A transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, opened by hold) now disconnects the OTA output from vint until the second slow edge. Disabled, vint rests at 76 nV and the clamp carries 13 pA. The oscillator starts at every corner and crossing, with the first edge 9.3 to 13.1 us after enable. Regular devices in that gate were too resistive at vint near VREF at ss_cold and 1.62 V, where they took half the OTA current and the jitter estimate fell to 34.4 ns, so the gate uses lvt devices.
+
+Whole circuit
+-------------
+
+Control logic never reset in co-simulation
+   In the first top run ready stayed low while strobe followed every slow edge. The ring stops while enable is low, so no FCLK edge reached the reset synchroniser, and d_cosim starts the logic's inputs at 0 without an event, so the falling edge of enable that drives the asynchronous reset never happened. Every register stayed unknown. The top bench now holds enable high for 20 ns before it falls, which gives the logic the falling edge that silicon does not need.
+
+Glitches on FCLK at ff_hot in the top bench
+   At ff_hot one slow edge in seven produced a strobe only a few picoseconds long, so function missed (6 of 7 edges good). fast_osc alone at ff_hot, code 0, with the top bench's 5 ns step cap showed FCLK periods from 17 to 404 ns while the ring ran a steady 77 to 89 ns, and 1 ns still left one short period. The TSPC divider's dynamic nodes lose their state in simulation when the step is coarse, as the kit flops do. With a 0.5 ns cap FCLK is steady at 161.3 to 162.2 ns, so the top bench caps its step at 0.5 ns.

@@ -1,0 +1,1 @@
+"""davtrng measurement code."""

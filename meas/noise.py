@@ -1,0 +1,71 @@
+"""Jitter from .noise spectra"""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def _check(freq, density):
+    freq = np.asarray(freq, dtype=float)
+    density = np.abs(np.asarray(density))
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("frequency and density must be 1-D arrays of one length, two points at least")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must rise strictly")
+    if not np.all(np.isfinite(density)):
+        raise ValueError("noise density holds values that are not finite")
+    return freq, density
+
+
+def _integrate(freq, power):
+    # Integrate on a log grid piecewise as a power law, which is exact for the
+    # 1/f and f^-2 slopes of an RC spectrum where a trapezoid overshoots.
+    f0, f1 = freq[:-1], freq[1:]
+    p0, p1 = power[:-1], power[1:]
+    total = 0.5 * (p0 + p1) * (f1 - f0)
+    both = (p0 > 0) & (p1 > 0)
+    slope = np.zeros_like(p0)
+    slope[both] = np.log(p1[both] / p0[both]) / np.log(f1[both] / f0[both])
+    law = both & (np.abs(slope + 1) > 1e-9)
+    total[law] = p0[law] * f0[law] / (slope[law] + 1) * ((f1[law] / f0[law]) ** (slope[law] + 1) - 1)
+    flat = both & ~law
+    total[flat] = p0[flat] * f0[flat] * np.log(f1[flat] / f0[flat])
+    return float(np.sum(total))
+
+
+def band_rms(freq, density, low=None, high=None):
+    """RMS of a one-sided density (unit/sqrt(Hz)) between low and high."""
+    freq, density = _check(freq, density)
+    low = freq[0] if low is None else low
+    high = freq[-1] if high is None else high
+    if low < freq[0] or high > freq[-1] or low >= high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is not inside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    power = np.interp(np.log(grid), np.log(freq), density ** 2)
+    return np.sqrt(_integrate(grid, power))
+
+
+def jitter_estimate(freq, density, fs, slope):
+    """Period jitter estimate: sqrt(2) times the noise on Cint from fs upward over the slope."""
+    if fs <= 0 or slope <= 0:
+        raise ValueError("fs and slope must be positive")
+    return np.sqrt(2.0) * band_rms(freq, density, low=fs) / slope
+
+
+def period_weight(freq, fs):
+    """Weight on the voltage density for the variance of one full period."""
+    return 16.0 * np.sin(np.pi * np.asarray(freq) / (2.0 * fs)) ** 4
+
+
+def period_sigma(freq, density, fs, slope):
+    """Sigma of the counted period: two half periods of opposite sign over the whole sweep."""
+    freq, density = _check(freq, density)
+    if fs <= 0 or slope <= 0:
+        raise ValueError("fs and slope must be positive")
+    return np.sqrt(_integrate(freq, density ** 2 * period_weight(freq, fs))) / slope
+
+
+def ktc_rms(capacitance, temperature_c=27.0):
+    """RMS noise voltage kT/C of a capacitor with any resistor across it."""
+    return np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)

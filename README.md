@@ -1,0 +1,69 @@
+# davtrng
+
+davtrng is a thermal-noise true random number source for the crypto coprocessor of a SKY130 microcontroller (sky130A, 1.8 V devices). A slow relaxation oscillator, whose period jitters with amplified resistor noise, samples a trimmed fast ring oscillator, and every rising edge of the slow clock (SCLK) delivers one raw bit. The thermal noise of a res_high_po divider passes a two-stage Miller transimpedance amplifier with a gain of 1 + R3/R4 = 101, and a five-transistor OTA turns it into a current that is added to the charge pump's, so the jitter grows without a large resistor or a wide noise bandwidth. Start-up logic trims the ring against the measured jitter.
+
+```
+            VREF ─┬──────────────┬──────────────┬─────────────┐
+                  │              │              │             │
+ R1/R2 divider ─▶ TIA (R3/R4≈100) ─▶ Cc/Rb ─▶ 5T OTA ──┐      │
+ (res_high_po)   two-stage Miller   high-pass     gm   │ i    │
+                                                       ▼      ▼
+ IBIAS ─▶ bias ─▶ charge pump ±Ich ──▶ Cint ──▶ hysteretic comparator ──▶ SCLK
+                       ▲  (cap_mim_m3_1)                                    │
+                       └──────────────── direction ◀────────────────────────┤
+                                                                            ▼
+ trim[4:0] ─▶ current-starved 5-stage ring ─▶ TSPC ÷2 ─▶ FCLK ──▶ D  sampler flop ─▶ raw
+                                                          │        (clocked by SCLK)
+                                                          ▼
+                                    davtrng_ctrl (SystemVerilog, FCLK domain)
+                                    bypass or calibration, ready, bit, strobe, trim
+```
+
+The leaf cells are xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), and the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng). The control logic is `rtl/davtrng_ctrl.sv`. The calibration search is not built yet, so the macro runs in bypass only (see Open items).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Icarus Verilog, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the cells, compiles the logic and runs the whole circuit at tt in bypass at code 0, then prints the bits it strobed |
+| `make test` | Runs the measurement tests (pytest), the logic testbench in Icarus and then `signoff run signoff/davtrng.toml` whole, and prints `signoff/pending` |
+
+`signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` installs the Python packages and runs `make test` on a clean build.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | in | 5 uA from the bench into an NMOS diode |
+| vref | in | 0.90 V from the bench |
+| enable | in | high runs the macro, low powers it down and resets the logic |
+| bypass | in | high skips calibration and uses bypass_trim |
+| bypass_trim[4:0] | in | trim code used in bypass |
+| bit | out | raw bit, valid from strobe until the next strobe (bit_out in the RTL, because bit is a SystemVerilog keyword) |
+| strobe | out | one FCLK cycle per new bit, never before ready |
+| ready | out | calibration finished, or bypass settled after four slow edges |
+| trim[4:0] | out | settled trim code |
+| fclk | out | fast clock, for a consumer that samples bit and strobe |
+
+## Operation
+
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of about 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt. The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+
+The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
+
+The calibration, when built, must keep tracking after ready. The estimate keeps running, and trim steps by one code whenever it leaves 2.5 to 3.5 fast periods, because jitter falls by about a quarter from -40 to 125 C and the starved ring moves with the supply.
+
+## Run times
+
+RUN_TABLE
+
+## Open items
+
+Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
