@@ -63,8 +63,9 @@ xbuf_trim0 trim0_logic 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
 
 * Stop after ready plus two slow periods at ss_cold, the slowest corner. At
 * code 31 the run serves only the supply figure at tt, which needs one whole
-* period after ready, and a longer run there would cost most of the CI time.
-.param tstop = {code > 15 ? 33u : 52u}
+* period after ready (ready near 26 us, then edges near 31 and 36 us), and a
+* longer run there would cost most of the CI time.
+.param tstop = {code > 15 ? 38u : 52u}
 
 * Cap the step at 0.5 ns. With 1 ns or more the TSPC divider's dynamic nodes
 * and the kit flops lose their state in simulation at ff_hot, and FCLK shows

@@ -60,6 +60,22 @@ The jitter figure is the specification's .noise estimate: the thermal noise on C
 
 The calibration, when built, must keep tracking after ready. The estimate keeps running, and trim steps by one code whenever it leaves 2.5 to 3.5 fast periods, because jitter falls by about a quarter from -40 to 125 C and the starved ring moves with the supply.
 
+## Recorded runs
+
+These runs are not part of CI. The runs in the table were made on commit 591c4a2 with the command given, and their configurations are in `runs/`.
+
+| Check | Command | Result |
+|---|---|---|
+| Comparator trip points and tail headroom, slow ramps both ways | `signoff sim runs/slow.toml comparator_trip --corner tt,ss_cold,ff_hot --samples 0` | upper/lower trips 1.055/0.757 V at tt, 1.054/0.752 V at ss_cold, 1.052/0.765 V at ff_hot; tail node at the lower trip 0.19, 0.14 and 0.27 V; delay 3.5 to 39 ns |
+| Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
+| Slow oscillator at the crossings at 1.62 V | `signoff sim runs/slow.toml slow --corner ff_hot_1v62,ss_cold_low_rc,ss_hot --samples 0` | 242.5, 282.3 and 155.7 kHz, first edge 9.5, 10.7 and 12.3 us |
+| Jitter at the crossings | `signoff sim runs/crossings.toml jitter --corner ff_hot_1v62,ss_cold_1v98` | sigma_ns 57.1 and 84.6, period_sigma_ns 196.9 and 275.3, loop bandwidth 1067 and 1201 kHz, high-pass 44.0 and 31.9 kHz |
+| Loop phase margin at the crossings | `signoff sim runs/crossings.toml tia_loop --corner ff_hot_1v62,ss_cold_1v98` | 76.5 and 72.8 degrees |
+
+The fast oscillator's crossings (ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, ff at 1.98 V and -40 C) gave 49.88 to 50.00 % duty and 6.2 to 43.1 MHz at codes 0 and 31 (`signoff sim runs/fast.toml fast --corner ...`), and the FCLK sweep over the 32 codes rises monotonically at tt, ss_cold and ff_hot (`signoff sim runs/fast.toml sweep --corner ...`, 7.78 to 33.77 MHz at tt). These were run before the slow cells and the OTA output switch changed, which the fast oscillator does not use.
+
+The period sigma was checked once against a transient of the transistor slow oscillator driven by a seeded noise current sized from the .noise spectrum (`benches/jitter_pwl.py`, bench pwl of `runs/crossings.toml`, 19 minutes at tt). Over 1993 periods it measured 245.5 ns against 245.0 ns from the spectrum. That run used the earlier comparator, pump and OTA output, and it has not been repeated on commit 591c4a2.
+
 ## Run times
 
 RUN_TABLE
