@@ -29,8 +29,8 @@ build/logic/davtrng_ctrl.vvp: rtl/davtrng_ctrl.sv
 
 # Run the whole circuit at tt and print the strobed bits
 run: netlist cosim
-	signoff sim $(CONFIG) top --corner tt
-	@echo "bits strobed at tt: $$(cat build/signoff/davtrng.sim.top/spec/top/tt/bits.txt)"
+	signoff sim $(CONFIG) top --corner tt --at code=0 --samples 0
+	@echo "bits strobed at tt: $$(cat build/signoff/davtrng.sim.top/spec/top/tt_code_0.0/bits.txt)"
 
 # Measurement tests, logic bench, then the whole sign-off
 test: netlist cosim pytest logic signoff

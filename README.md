@@ -23,7 +23,47 @@ The leaf cells are xschem schematics in `xschem/` (bias, noise_amp, chargepump, 
 
 ## Results
 
-RESULTS_TABLE
+The table is copied from `build/signoff/davtrng/spec/table.md` of the sign-off run of commit b330de0 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN). Every figure is from the schematic, with estimated wire loads, since no layout is drawn yet. Rows from the model, the logic sign-off bench and the flow are not built and stay open.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 58.242 | ns | ff_hot | 58.242 | 85.898 | met on the schematic |
+| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 58.242 | ns | ff_hot | 58.242 | 85.898 | met on the schematic (stretch) |
+| Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 170.96 | kHz | ss_cold | 170.96 | 238.28 | met on the schematic |
+| First slow-clock edge after enable, transistors | at most 30 | 13.08 | us | ss_cold | 9.2579 | 13.08 | met on the schematic |
+| Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 73.349 | deg | ss_cold | 73.349 | 75.292 | met on the schematic |
+| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.891 | % | ff_hot code=31 | 49.891 | 50.04 | met on the schematic |
+| Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.775 | % | ff_hot code=31 sample 6 | 49.775 | 50.117 | met on the schematic |
+| Fast-clock frequency at the highest trim code, transistors | at most 125 | 41.864 | MHz | ff_hot code=31 | 23.25 | 41.864 | met on the schematic |
+| Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic at tt, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08179 | mA | tt code=31 | 0.08179 | 0.08179 | met on the schematic |
+| Jitter sigma over fast period after calibration, model | at least 2, at most 4 |  |  |  |  |  | not measured |
+| Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 |  |  |  |  |  | not measured |
+| Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 |  |  |  |  |  | not measured (stretch) |
+| Mean slow period of the model against the transistors | at most 3 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
+| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 81.826 | ns | ss_cold sample 19 | 81.826 | 88.032 | met on the schematic |
+| Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 164.02 | kHz | ss_cold sample 24 | 164.02 | 175.45 | met on the schematic |
+
+Per corner in the same run, the jitter estimate is 72.8 ns at tt, 85.9 ns at ss_cold and 58.2 ns at ff_hot, and the slow clock runs at 203.1, 171.0 and 238.3 kHz. The period sigma that the logic will count is 242, 280 and 199 ns, about 3.3 times the estimate. The top bench strobed 4, 2 and 6 bits after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, and the hold was released on the second slow edge at every corner. The supply current of 0.082 mA at code 31 is that of the transistors; the logic's share waits for the flow.
+
+## Curves
+
+The plots are written by `doc/plots.py` from the sign-off run of commit b330de0 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`).
+
+![Slow oscillator from enable at tt](doc/plots/slow_triangle_tt.png)
+
+The triangle on Cint starts from vss after enable, and SCLK rises each time it reaches the upper threshold.
+
+![Noise on Cint](doc/plots/vint_noise.png)
+
+The thermal noise on Cint of the open noise path peaks near the Cc/Rb high-pass corner, falls as the noise current integrates on Cint above it, and drops faster beyond the amplifier's bandwidth near 1 MHz. The 1/f part, which the jitter row leaves out, lies five to ten times lower from the slow-clock frequency upward.
 
 ## Use
 
@@ -78,7 +118,16 @@ The period sigma was checked once against a transient of the transistor slow osc
 
 ## Run times
 
-RUN_TABLE
+The longest bench is top: ngspice with the control logic in Icarus, one thread, a 0.5 ns step cap and about 400 transistors.
+
+| Run | Simulated time | Time points | CPU time | Commit |
+|---|---|---|---|---|
+| `signoff sim signoff/davtrng.toml top --corner ss_cold --at code=0 --samples 0` | 52 us | 123,633 | 9 min 16 s | 591c4a2 |
+
+| `signoff sim` run of top at tt, code 31, inside the CI run | 38 us | 209,678 | 23 min 16 s wall | b330de0 |
+| `signoff sim` run of top at tt, code 0, inside the CI run | 52 us | 133,113 | 11 min 19 s wall | b330de0 |
+
+The whole `.ci/run` of commit b330de0 on a clean clone took 29 min 0 s on 8 cores (153 min of CPU). The top run at code 31 is the longest and sets that time. The wall times inside CI are those of one ngspice thread sharing the machine with the other runs.
 
 ## Open items
 
