@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. The last column names the test or run that covers the fault, or the part that will cover it once built.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built.
 
 .. list-table::
    :header-rows: 1
@@ -55,5 +55,5 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - C2
      - The OTA's own offset drives gm Vos into Cint. With x = gm Vos / Ich the ramps run at Ich (1 + x) and Ich (1 - x), so the period grows by 1 / (1 - x^2). At -40 C (gm/Ich near 57 /V) 5.4 mV of offset takes the slow clock from 165 kHz to 150 kHz, and the frequency row runs without mismatch.
      - Serious
-     - The OTA's total input-referred offset, its mirror included, is budgeted at sigma of at most 1.5 mV (lvt pair of 160 um2 with a strong-inversion mirror). The first cut still reached 140.4 kHz on one sample, mostly from the comparator's hysteresis and the pump currents rather than the OTA (at most 73 nA into Cint at VREF), so the comparator loads, the pump units and the bias mirror were enlarged (see doc/failures.rst).
+     - The OTA's total input-referred offset, its mirror included, is budgeted at sigma of at most 1.5 mV (lvt pair of 160 um2 with a strong-inversion mirror). The first cut still reached 140.4 kHz on one sample in the first whole sign-off run, before commit 591c4a2, mostly from the comparator's hysteresis and the pump currents rather than the OTA (at most 73 nA into Cint at VREF), so the comparator loads, the pump units and the bias mirror were enlarged (see doc/failures.rst).
      - Row slow_frequency_mismatch: 30 fixed-seed samples of the slow bench at ss_cold, each within 150 to 400 kHz.

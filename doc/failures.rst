@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built is kept here with its cause and fix.
+Each failure met while the first cut was built is kept here with its cause and fix. The figures come from the one-off `signoff sim` runs of the named bench and corner that found or closed each failure, on the working tree before commit 591c4a2, except where a commit is named.
 
 Fast oscillator
 ---------------
