@@ -94,7 +94,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 ## Operation
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of about 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt. The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt (fast bench in the sign-off run of commit b330de0). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
