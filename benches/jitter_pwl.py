@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.noise import period_sigma  # noqa: E402
+from meas.noise import period_sigma, realised_periods  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
 from meas.wave import edges  # noqa: E402
 
@@ -110,6 +110,8 @@ def main():
     current_up = jitter.echoed(outputs["noise"], "op_current_up")
     current_down = jitter.echoed(outputs["noise"], "op_current_down")
     ich = 0.5 * (current_up - current_down)
+    if current_up <= 0 or current_down >= 0:
+        raise jitter.BenchError(f"ramp currents from the operating points have the wrong sign ({current_up:g}, {current_down:g} A)")
     plot = jitter.spectral_plot(work / "noise_vint.raw")
     freq = np.real(plot["frequency"])
     thermal2, _, _ = jitter.contributions(plot)
@@ -129,16 +131,29 @@ def main():
     t = np.real(long_plot["time"])
     sclk = np.real(long_plot["v(sclk)"])
     rise = edges(t, sclk, 0.5 * vdd, rising=True)
+    fall = edges(t, sclk, 0.5 * vdd, rising=False)
     rise = rise[rise > SETTLE]
     periods = np.diff(rise)
     if periods.size < PERIODS // 2:
         raise jitter.BenchError(f"only {periods.size} periods in the long transient")
     measured = float(np.std(periods, ddof=1))
 
+    # Integrate this very noise record over each period's own ramps, with the
+    # up and down currents apart, so that the seed's sampling spread and the
+    # ramp asymmetry drop out of the comparison with the circuit.
+    realised = realised_periods(time, current, rise, fall, current_up, -current_down)
+    realised_sigma = float(np.std(realised, ddof=1))
+    correlation = float(np.corrcoef(periods, realised)[0, 1])
+    residual = float(np.std(periods - np.mean(periods) - (realised - np.mean(realised)), ddof=1))
+
     print(f"periods = {periods.size}")
     print(f"measured_period_sigma_ns = {measured * 1e9:.6g}")
     print(f"expected_period_sigma_ns = {expected * 1e9:.6g}")
     print(f"ratio = {measured / expected:.6g}")
+    print(f"realised_period_sigma_ns = {realised_sigma * 1e9:.6g}")
+    print(f"ratio_to_realised = {measured / realised_sigma:.6g}")
+    print(f"correlation = {correlation:.6g}")
+    print(f"residual_sigma_ns = {residual * 1e9:.6g}")
 
 
 if __name__ == "__main__":

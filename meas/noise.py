@@ -69,3 +69,32 @@ def period_sigma(freq, density, fs, slope):
 def ktc_rms(capacitance, temperature_c=27.0):
     """RMS noise voltage kT/C of a capacitor with any resistor across it."""
     return np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
+
+
+def realised_periods(time, current, rise, fall, current_up, current_down):
+    """Period errors that a sampled noise current causes, one per pair of rising edges.
+
+    Each period starts at a rising edge with the down ramp, which a positive
+    current lengthens, and ends with the up ramp, which it shortens.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly and match the current sample for sample")
+    if current_up <= 0 or current_down <= 0:
+        raise ValueError("both ramp currents must be positive")
+    if rise.size < 2 or rise[0] < time[0] or rise[-1] > time[-1]:
+        raise ValueError("two rising edges inside the current record are needed")
+
+    # charge up to each edge, exact for a piecewise linear current
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    errors = []
+    for start, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges between rising edges at {start:g} and {end:g} s")
+        q_start, q_fall, q_end = np.interp([start, inside[0], end], time, charge)
+        errors.append((q_fall - q_start) / current_down - (q_end - q_fall) / current_up)
+    return np.array(errors)

@@ -94,3 +94,32 @@ def test_bad_spectra_fail():
         noise.band_rms(freq, np.full(11, np.nan))
     with pytest.raises(ValueError):
         noise.jitter_estimate(freq, np.ones(11), fs=1e7, slope=1.0)
+
+
+def test_realised_periods_constant_current():
+    # Down ramps of 3 us and up ramps of 2 us under a 10 nA current
+    time = np.linspace(0.0, 20e-6, 2001)
+    current = np.full_like(time, 10e-9)
+    rise = np.array([0.0, 5e-6, 10e-6])
+    fall = rise[:-1] + 3e-6
+    errors = noise.realised_periods(time, current, rise, fall, current_up=0.4e-6, current_down=0.6e-6)
+    expected = 10e-9 * 3e-6 / 0.6e-6 - 10e-9 * 2e-6 / 0.4e-6
+    assert errors.size == 2
+    assert errors == pytest.approx(expected, rel=1e-9)
+
+
+def test_realised_periods_sign_of_each_ramp():
+    # A pulse in the down ramp lengthens the period, one in the up ramp shortens it
+    time = np.linspace(0.0, 10e-6, 10001)
+    rise = np.array([0.0, 5e-6, 10e-6])
+    fall = np.array([2.5e-6, 7.5e-6])
+    current = np.where((time > 1e-6) & (time < 2e-6), 5e-9, 0.0) + np.where((time > 8e-6) & (time < 9e-6), 5e-9, 0.0)
+    errors = noise.realised_periods(time, current, rise, fall, current_up=0.5e-6, current_down=0.5e-6)
+    assert errors[0] == pytest.approx(1e-8, rel=1e-2)
+    assert errors[1] == pytest.approx(-1e-8, rel=1e-2)
+
+
+def test_realised_periods_needs_one_fall_a_period():
+    time = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        noise.realised_periods(time, np.zeros_like(time), np.array([0.0, 5e-6, 10e-6]), np.array([2.5e-6]), 1e-6, 1e-6)
