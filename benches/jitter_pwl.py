@@ -141,10 +141,12 @@ def main():
     # Integrate this very noise record over each period's own ramps, with the
     # up and down currents apart, so that the seed's sampling spread and the
     # ramp asymmetry drop out of the comparison with the circuit.
-    realised = realised_periods(time, current, rise, fall, current_up, -current_down)
+    # The file source's positive current leaves vint, so it charges Cint negatively.
+    realised = realised_periods(time, -current, rise, fall, current_up, -current_down)
     realised_sigma = float(np.std(realised, ddof=1))
     correlation = float(np.corrcoef(periods, realised)[0, 1])
-    residual = float(np.std(periods - np.mean(periods) - (realised - np.mean(realised)), ddof=1))
+    gain = float(np.polyfit(realised, periods, 1)[0])
+    residual = float(np.std(periods - np.polyval(np.polyfit(realised, periods, 1), realised), ddof=1))
 
     print(f"periods = {periods.size}")
     print(f"measured_period_sigma_ns = {measured * 1e9:.6g}")
@@ -153,6 +155,7 @@ def main():
     print(f"realised_period_sigma_ns = {realised_sigma * 1e9:.6g}")
     print(f"ratio_to_realised = {measured / realised_sigma:.6g}")
     print(f"correlation = {correlation:.6g}")
+    print(f"gain_to_realised = {gain:.6g}")
     print(f"residual_sigma_ns = {residual * 1e9:.6g}")
 
 
