@@ -4,152 +4,185 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=ib_comp}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=vref}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=vin}
-C {opin.sym} -300 200 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=40 L=8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib_comp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_comp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {input diode, 5 units of W=8 L=8} -30 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=tail_in}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ib_comp}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {one unit, 1 uA tail of the vin side, W/L=1 for a low Vdsat because the tail falls to 0.1 V at ss_cold} 290 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=tail_ref}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ib_comp}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {one unit, 1 uA tail of the vref side} 610 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M18 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=hyst}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ib_comp}
-C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-T {one unit, 1 uA hysteresis current, W*L=64 because its error scales the hysteresis} 930 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M19 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=tail_in}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=out}
-C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=hyst}
-C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {steers the hysteresis current to the vin side while out is high} 1250 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M20 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=tail_ref}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=stage_n}
-C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=hyst}
-C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {steers the hysteresis current to the vref side while out is low} 1570 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=M4 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=left}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vin}
-C {lab_pin.sym} 20 290 0 0 {name=l27 lab=tail_in}
-C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {input pair, lvt for tail headroom at ss_cold} -30 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 260 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 230 0 0 {name=l29 lab=right}
-C {lab_pin.sym} 300 260 0 0 {name=l30 lab=vref}
-C {lab_pin.sym} 340 290 0 0 {name=l31 lab=tail_ref}
-C {lab_pin.sym} 340 260 0 0 {name=l32 lab=vss}
-T {input pair, lvt for tail headroom at ss_cold} 290 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 260 0 0 {name=R1 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 640 230 0 0 {name=l33 lab=tail_in}
-C {lab_pin.sym} 640 290 0 0 {name=l34 lab=tail_r1}
-C {lab_pin.sym} 620 260 0 0 {name=l35 lab=vss}
-T {degeneration segment, 65 kOhm, four in series set the hysteresis} 610 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 260 0 0 {name=R2 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 230 0 0 {name=l36 lab=tail_r1}
-C {lab_pin.sym} 960 290 0 0 {name=l37 lab=tail_r2}
-C {lab_pin.sym} 940 260 0 0 {name=l38 lab=vss}
-T {degeneration segment, 65 kOhm, four in series set the hysteresis} 930 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 260 0 0 {name=R3 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 230 0 0 {name=l39 lab=tail_r2}
-C {lab_pin.sym} 1280 290 0 0 {name=l40 lab=tail_r3}
-C {lab_pin.sym} 1260 260 0 0 {name=l41 lab=vss}
-T {degeneration segment, 65 kOhm, four in series set the hysteresis} 1250 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=R4 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 230 0 0 {name=l42 lab=tail_r3}
-C {lab_pin.sym} 1600 290 0 0 {name=l43 lab=tail_ref}
-C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=vss}
-T {degeneration segment, 65 kOhm, four in series set the hysteresis} 1570 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M6 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l45 lab=left}
-C {lab_pin.sym} -20 520 0 0 {name=l46 lab=left}
-C {lab_pin.sym} 20 490 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 20 520 0 0 {name=l48 lab=vdd}
-T {diode load, W*L=4 to cut the load mismatch} -30 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 520 0 0 {name=M7 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 550 0 0 {name=l49 lab=right}
-C {lab_pin.sym} 300 520 0 0 {name=l50 lab=right}
-C {lab_pin.sym} 340 490 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 340 520 0 0 {name=l52 lab=vdd}
-T {diode load, same as M6} 290 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 520 0 0 {name=M8 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 550 0 0 {name=l53 lab=left}
-C {lab_pin.sym} 620 520 0 0 {name=l54 lab=right}
-C {lab_pin.sym} 660 490 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 660 520 0 0 {name=l56 lab=vdd}
-T {cross-coupled load at half the diode, so it stays short of latching under mismatch} 610 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 520 0 0 {name=M9 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 550 0 0 {name=l57 lab=right}
-C {lab_pin.sym} 940 520 0 0 {name=l58 lab=left}
-C {lab_pin.sym} 980 490 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 980 520 0 0 {name=l60 lab=vdd}
-T {cross-coupled load at half the diode, so it stays short of latching under mismatch} 930 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 520 0 0 {name=M10 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 0 {name=l61 lab=stage}
-C {lab_pin.sym} 1260 520 0 0 {name=l62 lab=left}
-C {lab_pin.sym} 1300 490 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1300 520 0 0 {name=l64 lab=vdd}
-T {output stage, copies the vin side} 1250 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=mirror}
-C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=right}
-C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
-T {output stage, copies the vref side} 1570 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l69 lab=mirror}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=mirror}
-C {lab_pin.sym} 20 810 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 20 780 0 0 {name=l72 lab=vss}
-T {output stage mirror} -30 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=M13 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 750 0 0 {name=l73 lab=stage}
-C {lab_pin.sym} 300 780 0 0 {name=l74 lab=mirror}
-C {lab_pin.sym} 340 810 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 340 780 0 0 {name=l76 lab=vss}
-T {output stage mirror} 290 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 780 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 810 0 0 {name=l77 lab=stage_n}
-C {lab_pin.sym} 620 780 0 0 {name=l78 lab=stage}
-C {lab_pin.sym} 660 750 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 660 780 0 0 {name=l80 lab=vdd}
-T {buffer, logic size} 610 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 750 0 0 {name=l81 lab=stage_n}
-C {lab_pin.sym} 940 780 0 0 {name=l82 lab=stage}
-C {lab_pin.sym} 980 810 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 980 780 0 0 {name=l84 lab=vss}
-T {buffer, logic size} 930 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 780 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 810 0 0 {name=l85 lab=out}
-C {lab_pin.sym} 1260 780 0 0 {name=l86 lab=stage_n}
-C {lab_pin.sym} 1300 750 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1300 780 0 0 {name=l88 lab=vdd}
-T {buffer, drives the pump and a kit buffer} 1250 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 0 {name=l89 lab=out}
-C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=stage_n}
-C {lab_pin.sym} 1620 810 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1620 780 0 0 {name=l92 lab=vss}
-T {buffer, drives the pump and a kit buffer} 1570 830 0 0 0.2 0.2 {}
-T {Generated by xschem/gen/slow_cells.py. Edit the generator, not this schematic.} -300 1080 0 0 0.3 0.3 {}
-T {The trip points sit near vref +- Ih*R/2, with Ih the 1 uA from M18 and R the 260 kOhm of R1 to R4. M19 and M20 move Ih to the tail that sets the next trip point.} -300 1140 0 0 0.3 0.3 {}
-T {The cross-coupled loads are half the diode loads. At a ratio of one the load sat on the edge of latching, and its mismatch set most of the hysteresis spread.} -300 1200 0 0 0.3 0.3 {}
+T {comparator} -520 -460 0 0 0.6 0.6 {}
+T {The trip points sit near vref +- Ih*R/2, with Ih the 1 uA from M18 and R the 260 kOhm of R1 to R4.
+M19 and M20 move Ih to the tail that sets the next trip point.
+The cross-coupled loads are half the diode loads. At a ratio of one the load sat on the edge
+of latching, and its mismatch set most of the hysteresis spread.} -520 460 0 0 0.3 0.3 {}
+C {iopin.sym} -500 -380 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -340 0 0 {name=p2 lab=vss}
+C {ipin.sym} -420 240 0 0 {name=p3 lab=ib_comp}
+C {ipin.sym} 600 0 0 1 {name=p4 lab=vref}
+C {ipin.sym} -200 0 0 0 {name=p5 lab=vin}
+C {opin.sym} 1300 0 0 0 {name=p6 lab=out}
+
+T {tail currents and hysteresis steering} -460 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 1 {name=M1 W=40 L=8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 300 0 0 {name=l1 lab=vss}
+T {input diode,
+5 fingers of W=8 L=8} -480 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 300 0 0 {name=M2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 300 0 1 {name=l2 lab=vss}
+T {1 uA tail, W/L=1 for a low Vdsat
+because the tail falls to 0.1 V at ss_cold} -260 345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 1 {name=M3 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 300 0 1 {name=l3 lab=ib_comp}
+C {lab_pin.sym} 500 300 0 0 {name=l4 lab=vss}
+T {1 uA tail, same as M2} 560 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=M18 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 300 0 0 {name=l5 lab=ib_comp}
+C {lab_pin.sym} 200 300 0 1 {name=l6 lab=vss}
+T {1 uA hysteresis current, W*L=64
+because its error scales the hysteresis} 160 345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M19 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 200 0 0 {name=l7 lab=out}
+C {lab_pin.sym} 120 200 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 1 {name=M20 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 200 0 1 {name=l9 lab=stage_n}
+C {lab_pin.sym} 280 200 0 0 {name=l10 lab=vss}
+T {M19 steers Ih to the vin side
+while out is high, M20 to the
+vref side while out is low} 560 180 0 0 0.25 0.25 {}
+
+T {input pair and degeneration} -460 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 0 0 0 {name=M4 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -100 0 0 1 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 1 {name=M5 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 0 0 0 {name=l12 lab=vss}
+T {input pair, lvt for tail headroom at ss_cold} 80 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -10 100 3 0 {name=R1 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -10 120 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 130 100 3 0 {name=R2 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 130 120 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 270 100 3 0 {name=R3 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 270 120 0 1 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 410 100 3 0 {name=R4 W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 410 120 0 1 {name=l16 lab=vss}
+T {65 kOhm segments, four in series set the hysteresis} 80 35 0 0 0.25 0.25 {}
+N -200 0 -140 0 {lab=vin}
+N 540 0 600 0 {lab=vref}
+N -100 30 -100 100 {lab=tail_in}
+N -100 100 -100 150 {lab=tail_in}
+N -100 150 -100 270 {lab=tail_in}
+N -100 100 -40 100 {lab=tail_in}
+N -100 150 120 150 {lab=tail_in}
+N 120 150 120 170 {lab=tail_in}
+C {lab_wire.sym} 0 150 0 0 {name=l17 lab=tail_in}
+N 500 30 500 100 {lab=tail_ref}
+N 500 100 500 150 {lab=tail_ref}
+N 500 150 500 270 {lab=tail_ref}
+N 440 100 500 100 {lab=tail_ref}
+N 280 150 500 150 {lab=tail_ref}
+N 280 150 280 170 {lab=tail_ref}
+C {lab_wire.sym} 410 150 0 0 {name=l18 lab=tail_ref}
+N 20 100 100 100 {lab=tail_r1}
+C {lab_wire.sym} 60 100 0 0 {name=l19 lab=tail_r1}
+N 160 100 240 100 {lab=tail_r2}
+C {lab_wire.sym} 200 100 0 0 {name=l20 lab=tail_r2}
+N 300 100 380 100 {lab=tail_r3}
+C {lab_wire.sym} 340 100 0 0 {name=l21 lab=tail_r3}
+N 120 230 120 240 {lab=hyst}
+N 120 240 200 240 {lab=hyst}
+N 200 240 280 240 {lab=hyst}
+N 280 230 280 240 {lab=hyst}
+N 200 240 200 270 {lab=hyst}
+C {lab_wire.sym} 160 240 0 0 {name=l22 lab=hyst}
+N -420 240 -320 240 {lab=ib_comp}
+N -320 240 -280 240 {lab=ib_comp}
+N -320 240 -320 270 {lab=ib_comp}
+N -280 240 -280 300 {lab=ib_comp}
+N -280 300 -140 300 {lab=ib_comp}
+N -360 330 -320 330 {lab=vss}
+N -320 330 -100 330 {lab=vss}
+N -100 330 200 330 {lab=vss}
+N 200 330 500 330 {lab=vss}
+C {lab_pin.sym} -360 330 0 0 {name=l23 lab=vss}
+
+T {loads} -460 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -120 0 1 {name=M6 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -100 -120 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -120 0 0 {name=M7 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 -120 0 1 {name=l25 lab=vdd}
+T {M6 and M7 diode loads,
+W*L=4 to cut the load mismatch} -340 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -120 0 0 {name=M8 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 40 -120 0 0 {name=l26 lab=right}
+C {lab_pin.sym} 80 -120 0 1 {name=l27 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -120 0 1 {name=M9 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -120 0 1 {name=l28 lab=left}
+C {lab_pin.sym} 340 -120 0 0 {name=l29 lab=vdd}
+T {M8 and M9 cross-coupled at half the diode,
+so they stay short of latching under mismatch} 60 -260 0 0 0.25 0.25 {}
+N -140 -150 -100 -150 {lab=vdd}
+N -100 -150 80 -150 {lab=vdd}
+N 80 -150 340 -150 {lab=vdd}
+N 340 -150 500 -150 {lab=vdd}
+N 500 -150 700 -150 {lab=vdd}
+N 700 -150 900 -150 {lab=vdd}
+C {lab_pin.sym} -140 -150 0 0 {name=l30 lab=vdd}
+N -100 -90 -100 -60 {lab=left}
+N -100 -60 -100 -30 {lab=left}
+N -60 -120 -60 -60 {lab=left}
+N -100 -60 -60 -60 {lab=left}
+N -60 -60 80 -60 {lab=left}
+N 80 -90 80 -60 {lab=left}
+C {lab_wire.sym} 10 -60 0 0 {name=l31 lab=left}
+N 500 -90 500 -60 {lab=right}
+N 500 -60 500 -30 {lab=right}
+N 460 -120 460 -60 {lab=right}
+N 460 -60 500 -60 {lab=right}
+N 340 -60 460 -60 {lab=right}
+N 340 -90 340 -60 {lab=right}
+C {lab_wire.sym} 400 -60 0 0 {name=l32 lab=right}
+
+T {output stage} 660 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -120 0 0 {name=M10 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 -120 0 0 {name=l33 lab=left}
+C {lab_pin.sym} 900 -120 0 1 {name=l34 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -120 0 0 {name=M11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 -120 0 0 {name=l35 lab=right}
+C {lab_pin.sym} 700 -120 0 1 {name=l36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 1 {name=M12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 100 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=M13 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 100 0 1 {name=l38 lab=vss}
+N 700 -90 700 40 {lab=mirror}
+N 700 40 700 70 {lab=mirror}
+N 700 40 740 40 {lab=mirror}
+N 740 40 740 100 {lab=mirror}
+N 740 100 860 100 {lab=mirror}
+C {lab_wire.sym} 800 100 0 0 {name=l39 lab=mirror}
+N 660 130 700 130 {lab=vss}
+N 700 130 900 130 {lab=vss}
+C {lab_pin.sym} 660 130 0 0 {name=l40 lab=vss}
+N 900 -90 900 0 {lab=stage}
+N 900 0 900 70 {lab=stage}
+N 900 0 1020 0 {lab=stage}
+C {lab_wire.sym} 970 0 0 0 {name=l41 lab=stage}
+
+T {buffer} 1020 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -60 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -90 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1060 -60 0 1 {name=l43 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 60 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 90 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1060 60 0 1 {name=l45 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -90 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1220 -60 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1220 60 0 1 {name=l49 lab=vss}
+T {M16 and M17 drive the pump
+and a kit buffer} 1160 130 0 0 0.25 0.25 {}
+N 1020 -60 1020 0 {lab=stage}
+N 1020 0 1020 60 {lab=stage}
+N 1060 -30 1060 0 {lab=stage_n}
+N 1060 0 1060 30 {lab=stage_n}
+N 1060 0 1180 0 {lab=stage_n}
+N 1180 -60 1180 0 {lab=stage_n}
+N 1180 0 1180 60 {lab=stage_n}
+C {lab_wire.sym} 1120 0 0 0 {name=l50 lab=stage_n}
+N 1220 -30 1220 0 {lab=out}
+N 1220 0 1220 30 {lab=out}
+N 1220 0 1300 0 {lab=out}
