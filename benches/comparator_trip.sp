@@ -13,7 +13,7 @@ vin vin 0 pwl(0 0.5 1u 0.5 41u 1.3 81u 0.5 82u 0.5 88.4u 1.3 94.8u 0.5)
 
 * Bias, comparator and its loads (kit buffer, pump switch gates)
 xbias vdd 0 ibias enable ib_amp ib_pump ib_comp ib_ring bias
-xdut vdd 0 ib_comp vref vin out comparator
+xdut vdd 0 ib_comp vref vin out enable comparator
 xload out 0 0 vdd vdd sclk sky130_fd_sc_hd__buf_2
 cpump out 0 5f
 

@@ -96,7 +96,7 @@ def noise_deck(work, header, netlist, vdd):
         "* noise path, pump sourcing, comparator input as load",
         "Xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp",
         "Xpump vdd vss ib_pump dn enable vint chargepump",
-        "Xcomp vdd vss ib_comp vref vint comp_out comparator",
+        "Xcomp vdd vss ib_comp vref vint comp_out enable comparator",
         "Ccomp_out comp_out 0 5f",
         ".nodeset v(comp_out)=0",
         "",

@@ -6,7 +6,7 @@ xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp
 
 * Triangle and thresholds
 xpump vdd vss ib_pump dir enable vint chargepump
-xcomp vdd vss ib_comp vref vint dir comparator
+xcomp vdd vss ib_comp vref vint dir enable comparator
 xsbuf dir vss vss vdd vdd sclk sky130_fd_sc_hd__buf_2
 
 * Hold release on the second rising sclk edge

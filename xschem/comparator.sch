@@ -5,16 +5,18 @@ V {}
 S {}
 E {}
 T {comparator} -520 -460 0 0 0.6 0.6 {}
-T {The trip points sit near vref +- Ih*R/2, with Ih the 1 uA from M18 and R the 260 kOhm of R1 to R4.
+T {The trip points sit near vref +- Ih*R/2, with R the four segments R1 to R4. Ih is VREF over the
+14 segments of RH, copied to M18, so Ih*R is 0.9 V * 4/14 whatever the sheet resistance and temperature.
 M19 and M20 move Ih to the tail that sets the next trip point.
 The cross-coupled loads are half the diode loads. At a ratio of one the load sat on the edge
-of latching, and its mismatch set most of the hysteresis spread.} -520 460 0 0 0.3 0.3 {}
+of latching, and its mismatch set most of the hysteresis spread.} -520 1060 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -380 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -340 0 0 {name=p2 lab=vss}
 C {ipin.sym} -420 240 0 0 {name=p3 lab=ib_comp}
 C {ipin.sym} 600 0 0 1 {name=p4 lab=vref}
 C {ipin.sym} -200 0 0 0 {name=p5 lab=vin}
 C {opin.sym} 1300 0 0 0 {name=p6 lab=out}
+C {ipin.sym} -420 920 0 0 {name=p7 lab=enable}
 
 T {tail currents and hysteresis steering} -460 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 1 {name=M1 W=40 L=8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,10 +32,10 @@ C {lab_pin.sym} 540 300 0 1 {name=l3 lab=ib_comp}
 C {lab_pin.sym} 500 300 0 0 {name=l4 lab=vss}
 T {1 uA tail, same as M2} 560 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 300 0 0 {name=M18 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 300 0 0 {name=l5 lab=ib_comp}
+C {lab_pin.sym} 160 300 0 0 {name=l5 lab=nh}
 C {lab_pin.sym} 200 300 0 1 {name=l6 lab=vss}
-T {1 uA hysteresis current, W*L=64
-because its error scales the hysteresis} 160 345 0 0 0.25 0.25 {}
+T {hysteresis current, copy of MV7,
+W*L=64 because its error scales the window} 160 345 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M19 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 200 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 120 200 0 1 {name=l8 lab=vss}
@@ -186,3 +188,82 @@ C {lab_wire.sym} 1120 0 0 0 {name=l50 lab=stage_n}
 N 1220 -30 1220 0 {lab=out}
 N 1220 0 1220 30 {lab=out}
 N 1220 0 1300 0 {lab=out}
+
+T {hysteresis current, VREF across the degeneration strip} -460 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 920 0 0 {name=MV0 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 920 0 0 {name=l51 lab=ib_comp}
+C {lab_pin.sym} -100 920 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} -100 950 0 1 {name=l53 lab=vss}
+T {0.25 uA tail, puts the loop
+crossing near 1 MHz} -320 960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 820 0 0 {name=MV1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -220 820 0 0 {name=l54 lab=vset}
+C {lab_pin.sym} -180 820 0 1 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 820 0 1 {name=MV2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 820 0 1 {name=l56 lab=vref}
+C {lab_pin.sym} -20 820 0 0 {name=l57 lab=vss}
+T {error amplifier, lvt pair at VREF} -440 810 0 0 0.25 0.25 {}
+N -180 850 -180 870 {lab=vtail}
+N -180 870 -100 870 {lab=vtail}
+N -100 870 -20 870 {lab=vtail}
+N -20 870 -20 850 {lab=vtail}
+N -100 870 -100 890 {lab=vtail}
+C {lab_wire.sym} -60 870 0 0 {name=l58 lab=vtail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 700 0 0 {name=MV3 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -220 700 0 0 {name=l59 lab=vm}
+C {lab_pin.sym} -180 700 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} -180 670 0 1 {name=l61 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 1 {name=MV4 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 700 0 1 {name=l62 lab=vm}
+C {lab_pin.sym} -20 700 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} -20 670 0 0 {name=l64 lab=vdd}
+T {mirror load} -140 640 0 0 0.25 0.25 {}
+N -180 730 -180 760 {lab=vm}
+N -180 760 -180 790 {lab=vm}
+C {lab_wire.sym} -180 760 0 0 {name=l65 lab=vm}
+N -20 730 -20 760 {lab=vg}
+N -20 760 -20 790 {lab=vg}
+N -20 760 100 760 {lab=vg}
+N 100 760 100 700 {lab=vg}
+N 100 700 180 700 {lab=vg}
+C {lab_wire.sym} 60 760 0 0 {name=l66 lab=vg}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MV8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 600 0 0 {name=l67 lab=enable}
+C {lab_pin.sym} 120 600 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 120 570 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 120 630 0 1 {name=l70 lab=vg}
+T {holds MV5 and MV6 off
+while disabled} 150 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MV5 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 700 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 220 670 0 1 {name=l72 lab=vdd}
+N 220 730 220 780 {lab=vset}
+C {lab_pin.sym} 220 780 0 1 {name=l73 lab=vset}
+T {drives vset, W*L=64
+to match MV6} 240 620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 800 0 0 {name=CZ W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 340 770 0 1 {name=l74 lab=vg}
+C {lab_pin.sym} 340 830 0 1 {name=l75 lab=vset}
+T {1 pF Miller capacitor, bottom plate
+on vset. No peaking at any corner} 360 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 220 900 0 0 {name=RH[14:1] W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 220 870 0 1 {name=l76 lab=vset,rh_[13:1]}
+C {lab_pin.sym} 220 930 0 1 {name=l77 lab=rh_[13:1],vss}
+C {lab_pin.sym} 200 900 0 0 {name=l78 lab=vss}
+T {14 segments of the R1 to R4 strip,
+Ih = VREF / 910 kOhm} 240 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 700 0 0 {name=MV6 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 700 0 0 {name=l79 lab=vg}
+C {lab_pin.sym} 520 700 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 520 670 0 1 {name=l81 lab=vdd}
+T {copy of the resistor current} 540 620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 880 0 0 {name=MV7 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 880 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 520 910 0 1 {name=l83 lab=vss}
+T {diode for M18, same size} 540 930 0 0 0.25 0.25 {}
+N 520 730 520 800 {lab=nh}
+N 520 800 520 850 {lab=nh}
+N 480 880 460 880 {lab=nh}
+N 460 880 460 800 {lab=nh}
+N 460 800 520 800 {lab=nh}
+C {lab_wire.sym} 520 780 0 0 {name=l84 lab=nh}

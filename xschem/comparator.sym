@@ -29,5 +29,8 @@ T {vin} -55 36 0 0 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=out dir=out}
 L 7 60 40 80 40 {}
 T {out} 55 36 0 1 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=enable dir=in}
+L 7 -80 60 -60 60 {}
+T {enable} -55 56 0 0 0.2 0.2 {}
 T {@symname} -30 85 0 0 0.25 0.25 {}
 T {@name} -30 -40 0 0 0.25 0.25 {}
