@@ -7,7 +7,7 @@ CONFIG := signoff/davtrng.toml
 CELLS := bias noise_amp chargepump comparator ring tspc_div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim run test pytest logic signoff clean
+.PHONY: all netlist layout cosim run test pytest logic signoff clean
 
 all: run
 
@@ -19,6 +19,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# Draw the noise amplifier core, every time, because it takes a second
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/noise_amp.tcl </dev/null > build/layout/noise_amp.log 2>&1 \
+	  || { tail -20 build/layout/noise_amp.log; exit 1; }
+	@grep 'noise_amp:' build/layout/noise_amp.log
 
 # Compile the control logic for co-simulation
 cosim: build/logic/davtrng_ctrl.vvp

@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {noise_amp} -640 -520 0 0 0.6 0.6 {}
-T {The PMOS devices with their drain on vdd (MA3, MA4, MA5, MS3, MO3, MO4) are drawn upside down.
-With nf=1 the drain and source areas are equal, so the orientation does not change the model.
-CW1 to CW5 are estimated wire loads.} -640 620 0 0 0.3 0.3 {}
+T {The resistors use the kit's fixed-width symbols, because Magic extracts a res_high_po strip
+as its fixed-width device. Wiring capacitance comes from the extracted layout.} -640 620 0 0 0.3 0.3 {}
 C {iopin.sym} -620 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -620 -400 0 0 {name=p2 lab=vss}
 C {ipin.sym} -220 370 0 0 {name=p3 lab=vref}
@@ -49,14 +48,14 @@ T {MA1 and MA2: W*L=120 um2
 for sigma(Vos) near 0.75 mV
 with MA3 and MA4, W/L=21
 keeps 4 uA in weak inversion} -330 85 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -150 2 0 {name=MA3 W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -150 0 1 {name=MA3 W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -150 0 0 {name=l13 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -150 2 1 {name=MA4 W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -150 0 0 {name=MA4 W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=vdd}
 T {MA3 and MA4 in strong inversion, so their mismatch reaches the input
 scaled by gm_p/gm_n (about 0.25). More area would pull the mirror pole
 toward the loop crossing.} -240 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -150 2 1 {name=MA5 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -150 0 0 {name=MA5 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l15 lab=vdd}
 T {W/L=2.5 at 8 uA is the current density
 of MA4, so stage1 rests at the mirror
@@ -68,13 +67,13 @@ near 0.75 MHz, closed-loop bandwidth above
 1.1 MHz at 125 C, PM above 70 deg} 300 -100 0 0 0.25 0.25 {}
 
 T {feedback} -640 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -300 30 0 0 {name=R4 W=0.69 L=9.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -300 30 0 0 {name=R4 L=9.7 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} -320 30 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} -300 60 0 0 {name=l17 lab=vref}
 T {5 kOhm unit, same strip as R3. The narrow
 W=0.69 strip keeps the string near 0.2 pF,
 which at W=1.41 cost 9 deg of phase margin.} -640 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -150 0 0 {name=R3[1:100] W=0.69 L=9.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -150 0 0 {name=R3[1:100] L=9.7 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -180 0 0 {name=l18 lab=tia_fb,r3_[1:99]}
 C {lab_pin.sym} -400 -120 0 0 {name=l19 lab=r3_[1:99],inn}
 C {lab_pin.sym} -420 -150 0 0 {name=l20 lab=vss}
@@ -83,11 +82,11 @@ T {100 units of R4 in series, so the gain
 sheet resistance} -640 -90 0 0 0.25 0.25 {}
 
 T {noise divider} -240 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R1 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R1 L=205 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 400 0 0 {name=l21 lab=vss}
 T {200 kOhm noise source. Matching does not
 matter, because no DC current flows.} 100 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R2 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=R2 L=205 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 500 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 0 530 0 1 {name=l23 lab=vref}
 T {200 kOhm, returns next to R4,
@@ -97,12 +96,14 @@ T {coupling and hold} 460 -30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 1 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 T {1.94 pF, bottom plate on
 tia_out, the low-impedance side} 340 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 500 160 0 0 {name=RB W=0.35 L=2050 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 160 0 0 {name=RB[10:1] L=205 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 130 0 1 {name=l63 lab=ota_in,rb_[9:1]}
 C {lab_pin.sym} 480 160 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 500 190 0 0 {name=l25 lab=vref}
-T {2 MOhm, high-pass at 37 kHz (tt)
-and 45 kHz (ff_hot), below fs/4
-at every corner} 380 270 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 190 0 0 {name=l25 lab=rb_[9:1],vref}
+T {2 MOhm in ten 205 um strips, so that it
+is drawn beside R1 and R2. High-pass at
+37 kHz (tt) and 45 kHz (ff_hot), below
+fs/4 at every corner} 380 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 180 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 180 0 0 {name=l26 lab=hold}
 C {lab_pin.sym} 640 180 0 1 {name=l27 lab=vss}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 800 180 0 1 {name=l29 lab=vdd}
 T {MS1 minimum size, so the charge injected
 into Cc stays small. MS2 passes vref at
 1.62 V, where MS1 alone is weak.} 600 270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -150 2 1 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -180 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 720 -150 0 1 {name=l31 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -129,9 +130,9 @@ C {lab_pin.sym} 1200 100 0 0 {name=l36 lab=vss}
 T {MO1 and MO2: W/L=10 keeps 0.875 uA in weak
 inversion, W*L=160 um2 for offset. The gate of
 MO1 takes about 20 % of the signal from Cc.} 1000 370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -50 2 1 {name=MO3 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -50 0 0 {name=MO3 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1200 -50 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -50 2 0 {name=MO4 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -50 0 1 {name=MO4 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -50 0 0 {name=l38 lab=vdd}
 T {MO3 and MO4 in strong inversion scale their mismatch by
 gm_p/gm_n (about 0.27). Their diode voltage puts the smallest
@@ -154,16 +155,6 @@ VREF at ss_cold and 1.62 V, where their
 resistance took half the OTA current. Their
 charge into the 4 pF Cint is negligible.} 1380 260 0 0 0.25 0.25 {}
 
-C {capa.sym} 300 160 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 190 0 1 {name=l43 lab=vss}
-C {capa.sym} -620 -240 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -620 -210 0 0 {name=l44 lab=vss}
-C {capa.sym} 880 130 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 880 160 0 1 {name=l45 lab=vss}
-C {capa.sym} 1620 190 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 220 0 0 {name=l46 lab=vss}
-C {capa.sym} -120 400 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -120 430 0 0 {name=l47 lab=vss}
 
 N -620 140 -520 140 {lab=ib_amp}
 N -520 140 -480 140 {lab=ib_amp}
@@ -193,7 +184,6 @@ N 220 100 220 170 {lab=tia_out}
 N 220 100 300 100 {lab=tia_out}
 N 300 100 370 100 {lab=tia_out}
 N 300 100 300 60 {lab=tia_out}
-N 300 100 300 130 {lab=tia_out}
 N -180 30 -180 60 {lab=tail_amp}
 N -180 60 -90 60 {lab=tail_amp}
 N -90 60 0 60 {lab=tail_amp}
@@ -205,9 +195,7 @@ N -90 230 220 230 {lab=vss}
 C {lab_pin.sym} -240 230 0 0 {name=l52 lab=vss}
 N -300 0 -220 0 {lab=inn}
 C {lab_wire.sym} -260 0 0 0 {name=l53 lab=inn}
-N -620 -300 -620 -270 {lab=tia_fb}
-N -220 370 -120 370 {lab=vref}
-N -120 370 0 370 {lab=vref}
+N -220 370 0 370 {lab=vref}
 N 0 430 0 450 {lab=tap}
 N 0 450 0 470 {lab=tap}
 N 0 450 60 450 {lab=tap}
@@ -215,9 +203,7 @@ C {lab_pin.sym} 60 450 0 1 {name=l54 lab=tap}
 N 430 100 500 100 {lab=ota_in}
 N 500 100 640 100 {lab=ota_in}
 N 640 100 800 100 {lab=ota_in}
-N 800 100 880 100 {lab=ota_in}
-N 880 100 980 100 {lab=ota_in}
-N 500 100 500 130 {lab=ota_in}
+N 800 100 980 100 {lab=ota_in}
 N 640 100 640 150 {lab=ota_in}
 N 800 100 800 150 {lab=ota_in}
 C {lab_wire.sym} 465 100 0 0 {name=l55 lab=ota_in}
@@ -258,5 +244,4 @@ C {lab_wire.sym} 1500 40 0 0 {name=l62 lab=ota_out}
 N 1420 130 1420 160 {lab=iout}
 N 1420 160 1580 160 {lab=iout}
 N 1580 130 1580 160 {lab=iout}
-N 1580 160 1620 160 {lab=iout}
-N 1620 160 1680 160 {lab=iout}
+N 1580 160 1680 160 {lab=iout}
