@@ -21,7 +21,8 @@ WINDOW_FRACTION = 0.7
 SKIP_PERIODS = 2
 MIN_PERIODS = 5
 CELL_PREFIXES = ("xbias.", "xamp.", "xpump.", "xcomp.")
-DIVIDER_RESISTOR = "xamp.xr1."
+AMPLIFIER = ("xamp", "noise_amp")
+DIVIDER_NET = "tap"
 FAILURE_PATTERNS = re.compile(
     r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
     r"gmin stepping failed|source stepping failed|no such vector|cannot open|not found",
@@ -205,10 +206,46 @@ def contributions(plot):
     return np.sum(thermal, axis=0), (np.sum(flicker, axis=0) if flicker else np.zeros_like(total)), total
 
 
-def divider_density(plot):
-    keys = [key for key in plot.vectors if key.startswith("onoise_r." + DIVIDER_RESISTOR) and key.endswith("_thermal")]
+def net_resistors(text, cell, net):
+    """Lower-case names of the res_high_po devices with a terminal on net inside subcircuit cell."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    names = []
+    inside = False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            models = [index for index, word in enumerate(words) if "res_high_po" in word]
+            if models and net in words[1:models[0]]:
+                names.append(words[0])
+    if not names:
+        raise BenchError(f"no res_high_po device on net {net} in subcircuit {cell}")
+    return names
+
+
+def divider_resistors(netlist):
+    """Noise-source prefixes of the divider resistors in the netlist under simulation."""
+    instance, cell = AMPLIFIER
+    names = net_resistors(Path(netlist).read_text(errors="replace"), cell, DIVIDER_NET)
+    log(f"divider resistors on {DIVIDER_NET}: {', '.join(names)}")
+    return [f"{instance}.{name}." for name in names]
+
+
+def divider_density(plot, resistors):
+    keys = [key for key in plot.vectors
+            if key.startswith(tuple("onoise_r." + name for name in resistors)) and key.endswith("_thermal")]
     if not keys:
-        raise BenchError(f"no thermal noise of the divider resistor {DIVIDER_RESISTOR} in plot {plot.name}")
+        raise BenchError(f"no thermal noise of the divider resistors {', '.join(resistors)} in plot {plot.name}")
     return np.sqrt(np.sum([np.abs(plot[key]) ** 2 for key in keys], axis=0))
 
 
@@ -274,6 +311,7 @@ def transient_figures(path):
 def main():
     work, header, netlist, vdd = environment()
     work.mkdir(parents=True, exist_ok=True)
+    resistors = divider_resistors(netlist)
     if not (ROOT / "spice" / "slow_osc.spice").is_file():
         raise BenchError("spice/slow_osc.spice is missing")
 
@@ -313,19 +351,19 @@ def main():
     period = period_sigma(freq, np.sqrt(thermal2), fs, slope)
 
     # closed-loop bandwidth, tap to tia_out, from the divider resistor's own noise
-    tia_divider = divider_density(tia_plot)
+    tia_divider = divider_density(tia_plot, resistors)
     loop_bw = falling_corner(freq, tia_divider, tia_divider[0])
 
     # Cc/Rb high-pass from the same source seen at the OTA input
-    coupling = divider_density(ota_plot) / tia_divider
+    coupling = divider_density(ota_plot, resistors) / tia_divider
     plateau_band = (freq > 5 * fs) & (freq < 20 * fs)
     plateau = float(np.median(coupling[plateau_band]))
     highpass = rising_corner(freq, coupling, plateau)
 
     # OTA transconductance over the pump current, with Cint from the slope
-    vint_divider = divider_density(vint_plot)
+    vint_divider = divider_density(vint_plot, resistors)
     band = (freq > fs) & (freq < 2 * fs)
-    gm_over_ich = float(np.median(vint_divider[band] / divider_density(ota_plot)[band] * 2 * np.pi * freq[band])) / slope
+    gm_over_ich = float(np.median(vint_divider[band] / divider_density(ota_plot, resistors)[band] * 2 * np.pi * freq[band])) / slope
 
     figures = {
         "sigma_ns": sigma * 1e9,

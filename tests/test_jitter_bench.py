@@ -63,3 +63,49 @@ def test_corners_of_single_poles():
 def test_response_without_a_corner_is_an_error():
     with pytest.raises(jitter.BenchError):
         jitter.falling_corner(FREQ, np.ones_like(FREQ), 1.0)
+
+
+SCHEMATIC = """.subckt noise_amp vdd vss vref tia_out
+XR1 tap vref vss sky130_fd_pr__res_high_po_0p35 L=205 mult=1 m=1
+XR2 vref tap vss sky130_fd_pr__res_high_po_0p35 L=205 mult=1 m=1
+XMA1 stage1 tap tail_amp vss sky130_fd_pr__nfet_01v8_lvt L=2.4 W=50 nf=1
+.ends
+.subckt other a b
+XR9 tap b 0 sky130_fd_pr__res_high_po_0p35 L=10
+.ends
+"""
+
+EXTRACTED = """* noise_amp, extracted by Magic
+.subckt noise_amp vdd vss vref
++ tia_out
+X61 net_7 net_6 vss sky130_fd_pr__res_high_po_0p35 l=205
+X62 vref
++ tap vss sky130_fd_pr__res_high_po_0p35 l=205
+X97 stage1 tap tail_amp vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2.4
+X169 TAP vref vss sky130_fd_pr__res_high_po_0p35 l=205
+Cw92 inn tap 3.3e-15
+.ends
+"""
+
+
+def test_divider_resistors_are_found_in_both_netlists():
+    assert jitter.net_resistors(SCHEMATIC, "noise_amp", "tap") == ["xr1", "xr2"]
+    assert jitter.net_resistors(EXTRACTED, "noise_amp", "tap") == ["x62", "x169"]
+
+
+def test_netlist_without_a_divider_resistor_is_an_error():
+    with pytest.raises(jitter.BenchError):
+        jitter.net_resistors(SCHEMATIC.replace("XR1 tap", "XR1 top").replace("vref tap", "vref top"),
+                             "noise_amp", "tap")
+    with pytest.raises(jitter.BenchError):
+        jitter.net_resistors(SCHEMATIC, "noise_amp_missing", "tap")
+
+
+def test_divider_density_sums_every_divider_resistor():
+    plot = noise_plot({
+        "onoise_r.xamp.x62.rbody_thermal": 3.0,
+        "onoise_r.xamp.x169.rbody_thermal": 4.0,
+        "onoise_r.xamp.x1690.rbody_thermal": 100.0,
+    })
+    density = jitter.divider_density(plot, ["xamp.x62.", "xamp.x169."])
+    assert density == pytest.approx(np.full_like(FREQ, 5.0))
