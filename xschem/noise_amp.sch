@@ -63,8 +63,8 @@ voltage and the systematic offset
 stays near 0.15 mV} 300 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 190 -40 3 0 {name=CM model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 T {0.15 pF Miller capacitor, loop crossing
-near 0.75 MHz, closed-loop bandwidth above
-1.1 MHz at 125 C, PM above 70 deg} 300 -100 0 0 0.25 0.25 {}
+near 0.65 MHz and phase margin above
+70 deg on the extracted core} 300 -100 0 0 0.25 0.25 {}
 
 T {feedback} -640 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 30 0 0 {name=R4 L=9.7 model=res_high_po_0p69 spiceprefix=X mult=1}
