@@ -40,10 +40,11 @@ run: netlist cosim
 	signoff sim $(CONFIG) top --corner tt --at code=0 --samples 0
 	@echo "bits strobed at tt: $$(cat build/signoff/davtrng.sim.top/spec/top/tt_code_0.0/bits.txt)"
 
-# Measurement tests, logic bench, then the whole sign-off
-test: netlist cosim pytest logic signoff
+# Measurement tests, logic bench, then the whole sign-off of both configurations
+test: netlist layout cosim pytest logic signoff
 
 signoff:
+	signoff run signoff/noise_amp.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
