@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built. Rows F1 to F8 come from the later review of the first cut and of the plan for the work after it, and F9 and F10 from that review wait for the calibration logic and the model.
 
 .. list-table::
    :header-rows: 1
@@ -56,4 +56,44 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The OTA's own offset drives gm Vos into Cint. With x = gm Vos / Ich the ramps run at Ich (1 + x) and Ich (1 - x), so the period grows by 1 / (1 - x^2). At -40 C (gm/Ich near 57 /V) 5.4 mV of offset takes the slow clock from 165 kHz to 150 kHz, and the frequency row runs without mismatch.
      - Serious
      - The OTA's total input-referred offset, its mirror included, is budgeted at sigma of at most 1.5 mV (lvt pair of 160 um2 with a strong-inversion mirror). The first cut still reached 140.4 kHz on one sample in the first whole sign-off run, before commit 591c4a2, mostly from the comparator's hysteresis and the pump currents rather than the OTA (at most 73 nA into Cint at VREF), so the comparator loads, the pump units and the bias mirror were enlarged (see doc/failures.rst).
-     - Row slow_frequency_mismatch: 30 fixed-seed samples of the slow bench at ss_cold, each within 150 to 400 kHz.
+     - Row slow_frequency_mismatch: 30 fixed-seed samples of the slow bench, each within 150 to 400 kHz, at ss_cold until the hysteresis was tied to VREF (F5) and at ss_hot, the slowest corner, since.
+   * - F1
+     - The schematics were written by Python generators, and a test failed CI when a .sch differed from its generator, so a size changed in xschem could not land. Arrays were separate instances, and the reasons for sizes sat in the generators.
+     - Serious
+     - The six .sch files are the hand-edited sources, with devices grouped and wired, reasons beside the devices, and arrays as xschem vector instances (R3[1:100], the ring's units, the bias mirrors MB0[4:0], MB1[7:0] and MB2[7:0], which replace m=5, 8 and 8 so that each unit has its own mismatch draw). The generators and their test are gone.
+     - ``runs/netlist_comparison.md``: ``runs/compare_netlists.py`` and netgen against the generated netlists, every cell matching device by device, the three bias mirrors as parallel units. The fast, tia_loop and slow figures at tt were unchanged to the last printed digit.
+   * - F2
+     - The top bench scored 2, 4 and 6 slow edges after ready at ss_cold, tt and ff_hot, so a bit output stuck at one value passed a corner with a chance of up to a quarter.
+     - Serious
+     - The top run at code 0 stops on the ninth slow edge after ready, and its post script refuses a run with fewer than eight scored edges.
+     - Row function_evidence (top.bits_scored at least 8 at tt, ss_cold and ff_hot), beside function_tt and function.
+   * - F3
+     - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
+     - Moderate
+     - ngspice sets trtol to 1 whenever XSPICE devices are in a deck, which multiplied the time points of the top bench; it now keeps the analog default of 7 and runs gear with KLU and a 1 ns cap. The slow bench stops on its eighth slow edge.
+     - The README's table of CPU minutes per bench and the wall and CPU minutes of the clean-clone CI.
+   * - F4
+     - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
+     - Moderate
+     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry are separated from the circuit. With the present cells the record explains 97 % (tt) and 99 % (ff_cold) of the period variance with a gain of 1.005 and 1.011, and the excess over the spectrum is 1.5 % at both corners. It comes from a residual of 42.5 ns (tt) and 20.1 ns (ff_cold) that is uncorrelated with the noise charge and with the noise current at the crossings. The model must scale period_sigma_ns by the measured ratio.
+     - Recorded runs ``signoff sim runs/pwl.toml pwl``, at tt and ff_cold on the schematic and on the extracted core (README, recorded runs).
+   * - F5
+     - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
+     - Serious
+     - The hysteresis current is set by a loop that holds VREF across 14 segments of the comparator's own degeneration strip, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock now spans 185 to 233 kHz over the five corners and the six crossings.
+     - Rows slow_frequency (five corners), slow_frequency_mismatch and slow_frequency_mismatch_3sigma (30 samples at ss_hot), and hysteresis_loop_peaking for the new loop's stability.
+   * - F6
+     - The jitter estimate was lowest at ff_cold (54.0 ns, 51.5 ns on the worst of 30 samples), 3 % above the stretch row's 50 ns before extraction.
+     - Moderate
+     - With the clock no longer raised by low res and cap (F5), fs at ff_cold fell from 268 to 233 kHz and the estimate rose to 58.7 ns on the schematic.
+     - Rows jitter and jitter_stretch at five corners on the extracted core, and jitter_mismatch (30 samples at ss_cold and at ff_cold).
+   * - F7
+     - The stretch row lag1_autocorrelation's model figure and the later work (XOR decorrelator, online health tests) were not listed as open.
+     - Moderate
+     - Listed in ``signoff/pending`` as parts not built.
+     - ``signoff/pending``, printed by ``make test``.
+   * - F8
+     - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
+     - Serious
+     - The README keeps a table of each bench's runs and CPU minutes, held to 200 with room left for the model, the logic bench and the flow. The model's block runs must share one ngspice process a corner.
+     - The README's table and the clean-clone CI's CPU minutes. The model part stays open with the model.
