@@ -76,11 +76,17 @@ def transient_deck(work, header, netlist, vdd):
         "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
         "Csclk sclk 0 10f",
         "",
+        "",
+        "* Use the slow bench's gear, reltol and 1 ns cap. With the default trapezoidal",
+        "* steps the dfrbp_1 hold flops lose their state across an sclk edge, the OTA",
+        "* is cut off from vint for whole periods, and the slope and fs move by percent.",
+        ".options method=gear reltol=1e-4",
+        "",
         ".control",
         "set num_threads=1",
-        "save v(sclk) v(xslow.vint)",
-        "tran 5n 90u",
-        f"write {work / 'tran.raw'} v(sclk) v(xslow.vint)",
+        "save v(sclk) v(xslow.vint) v(xslow.hold)",
+        "tran 1n 55u 0 1n",
+        f"write {work / 'tran.raw'} v(sclk) v(xslow.vint) v(xslow.hold)",
         ".endc",
         ".end",
     ]
@@ -285,6 +291,13 @@ def transient_figures(path):
                          f"{SKIP_PERIODS + MIN_PERIODS + 1} are needed")
     used = rise[SKIP_PERIODS:]
     fs = (used.size - 1) / (used[-1] - used[0])
+
+    # Refuse a run whose hold came back after its release on the second edge
+    hold = np.real(plot["v(xslow.hold)"])
+    returns = edges(time, hold, level, rising=True)
+    returns = returns[returns > rise[1]]
+    if returns.size:
+        raise BenchError(f"hold rose again at {returns[0] * 1e6:.2f} us, so the hold flops lost their state")
 
     # Take the ramp window from the triangle itself, because comparator offset under mismatch
     # can move both thresholds by tens of millivolts away from vref.

@@ -22,6 +22,7 @@ spec.loader.exec_module(jitter)
 SEED = 1
 PERIODS = int(os.environ.get("JITTER_PWL_PERIODS", "2000"))
 STEP = 20e-9
+MAX_STEP = 1e-9
 SETTLE = 40e-6
 HOLD_INDUCTANCE = 1e3
 
@@ -86,11 +87,14 @@ def long_deck(work, header, netlist, vdd, stop, source):
         f".model noise_file filesource (file=\"{source}\" amploffset=[0] amplscale=[1] "
         "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
         "",
+        "* The hold flops lose their state under trapezoidal steps, as in the jitter bench",
+        ".options method=gear reltol=1e-4",
+        "",
         ".control",
         "set num_threads=1",
-        "save v(sclk) v(vint)",
-        f"tran {STEP} {stop} 0 {STEP}",
-        f"write {work / 'long.raw'} v(sclk) v(vint)",
+        "save v(sclk) v(vint) v(hold)",
+        f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+        f"write {work / 'long.raw'} v(sclk) v(vint) v(hold)",
         ".endc",
         ".end",
     ]
@@ -132,6 +136,10 @@ def main():
     sclk = np.real(long_plot["v(sclk)"])
     rise = edges(t, sclk, 0.5 * vdd, rising=True)
     fall = edges(t, sclk, 0.5 * vdd, rising=False)
+    returns = edges(t, np.real(long_plot["v(hold)"]), 0.5 * vdd, rising=True)
+    returns = returns[returns > SETTLE / 4]
+    if returns.size:
+        raise jitter.BenchError(f"hold rose again {returns.size} times, first at {returns[0] * 1e6:.2f} us")
     rise = rise[rise > SETTLE]
     periods = np.diff(rise)
     if periods.size < PERIODS // 2:
