@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
-     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry are separated from the circuit. With the present cells the record explains 97 % (tt) and 99 % (ff_cold) of the period variance with a gain of 1.005 and 1.011, and the excess over the spectrum is 1.5 % at both corners. It comes from a residual of 42.5 ns (tt) and 20.1 ns (ff_cold) that is uncorrelated with the noise charge and with the noise current at the crossings. The model must scale period_sigma_ns by the measured ratio.
-     - Recorded runs ``signoff sim runs/pwl.toml pwl``, at tt and ff_cold on the schematic and on the extracted core (README, recorded runs).
+     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. Rerun on the present cells, the record explained the periods with a gain of 1.001 to 1.011, but an uncorrelated residual of 20 to 105 ns made the counted period 1.5 % (schematic, tt and ff_cold), 4.2 % (extracted, tt) and 14.8 % (extracted, ff_cold) above the spectrum. The residual came from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). The long run and the jitter bench's transient now use gear with a 1 ns cap and fail on a returning hold.
+     - Recorded runs ``signoff sim runs/pwl.toml pwl`` at tt and ff_cold. The rerun with the hold holding is open in ``signoff/pending`` (about two hours a corner).
    * - F5
      - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
      - Serious
