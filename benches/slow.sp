@@ -28,16 +28,43 @@ vfclk fclk_tie 0 0
 vsync sync_d 0 0
 cwire_sclk sclk 0 10f
 
-.save v(vdd) v(enable) v(sclk) v(xslow.vint) v(xslow.hold)
+* Count eight sclk edges, for the stop below. One bridge threshold keeps a
+* time point on an edge from giving the counter an unknown clock.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model to_stop dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p input_load=1f)
+.model count_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+asclk [sclk vdd] [d_sclk d_high] to_logic
+acount1 d_high d_sclk NULL NULL edge1 NULL count_flop
+acount2 edge1 d_sclk NULL NULL edge2 NULL count_flop
+acount3 edge2 d_sclk NULL NULL edge3 NULL count_flop
+acount4 edge3 d_sclk NULL NULL edge4 NULL count_flop
+acount5 edge4 d_sclk NULL NULL edge5 NULL count_flop
+acount6 edge5 d_sclk NULL NULL edge6 NULL count_flop
+acount7 edge6 d_sclk NULL NULL edge7 NULL count_flop
+acount8 edge7 d_sclk NULL NULL edge8 NULL count_flop
+adone [edge8] [done] to_stop
+
+.save v(vdd) v(enable) v(sclk) v(xslow.vint) v(xslow.hold) v(done)
 
 * Use gear, reltol 1e-4 and a 1 ns step cap. With 2 ns steps or reltol 1e-3
 * the dfrbp_1 latches lose their state across an sclk edge in simulation,
 * so the hold release misses, skips or undoes an edge.
 .options method=gear reltol=1e-4
+
+* Stop on the eighth sclk edge. tstop only ends a run that never gets there:
+* a first edge 30 us after enable and a 150 kHz clock, the limits, still
+* reach the eighth edge before it.
 .tran 1n 80u 0 1n
 
 .control
 set num_threads=1
+
+* Keep the analog default trtol of 7. ngspice lowers it to 1 whenever XSPICE
+* devices are present, and the edge counter needs no tighter truncation
+* error than the transistors.
+set xtrtol=7
+
+stop when v(done) > 0.5
 run
 
 * Find enable and the first eight sclk edges

@@ -40,8 +40,11 @@ vcode2 code2 0 {vdd*b2}
 vcode1 code1 0 {vdd*b1}
 vcode0 code0 0 {vdd*b0}
 
-* Control logic in Icarus, with explicit bridge delays
-.model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+* Control logic in Icarus, with explicit bridge delays. Give the input
+* bridges one threshold: a time point between two thresholds makes an
+* unknown, Icarus takes 0 to x and x to 1 as two rising FCLK edges, and at
+* ff_hot that cut a strobe to a few picoseconds.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f)
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/davtrng_ctrl.vvp"]
 ain [fclk_buf enable sclk_buf raw_buf bypass code4 code3 code2 code1 code0]
@@ -61,20 +64,48 @@ xbuf_trim2 trim2_logic 0 0 vdd_bench vdd_bench trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_logic 0 0 vdd_bench vdd_bench trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_logic 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
 
-* Stop after ready plus two slow periods at ss_cold, the slowest corner. At
-* code 31 the run serves only the supply figure at tt, which needs one whole
-* period after ready (ready near 26 us, then edges near 31 and 36 us), and a
-* longer run there would cost most of the CI time.
-.param tstop = {code > 15 ? 38u : 52u}
+* Count the slow edges after ready, for the stop below
+.model count_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model count_and d_and(rise_delay=1p fall_delay=1p)
+.model count_or d_or(rise_delay=1p fall_delay=1p)
+.model to_stop dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p input_load=1f)
+vsupply_only supply_only 0 {code > 15 ? vdd : 0}
+asupply_only [supply_only] [d_supply_only] to_logic
+acount1 d_ready d_sclk NULL NULL after1 NULL count_flop
+acount2 after1 d_sclk NULL NULL after2 NULL count_flop
+acount3 after2 d_sclk NULL NULL after3 NULL count_flop
+acount4 after3 d_sclk NULL NULL after4 NULL count_flop
+acount5 after4 d_sclk NULL NULL after5 NULL count_flop
+acount6 after5 d_sclk NULL NULL after6 NULL count_flop
+acount7 after6 d_sclk NULL NULL after7 NULL count_flop
+acount8 after7 d_sclk NULL NULL after8 NULL count_flop
+acount9 after8 d_sclk NULL NULL after9 NULL count_flop
+ashort [d_supply_only after2] short_done count_and
+adone [short_done after9] d_done count_or
+adone_out [d_done] [done] to_stop
+
+* Stop on the ninth slow edge after ready, which closes the eighth scored
+* period. At code 31 the run serves only the supply figure at tt and stops on
+* the second edge, one whole period after ready, because its fast ring costs
+* most per microsecond. tstop only ends a run whose ready never rises: a first
+* edge 30 us after enable and a 150 kHz clock, the limits, still reach the
+* ninth edge before it.
+.param tstop = {code > 15 ? 64u : 110u}
 
 * Cap the step at 0.5 ns. With 1 ns or more the TSPC divider's dynamic nodes
 * and the kit flops lose their state in simulation at ff_hot, and FCLK shows
-* periods from 17 to 400 ns where the ring gives a steady 162 ns.
+* periods from 17 to 400 ns where the ring gives a steady 162 ns. Keep the
+* trtol of 1 that ngspice sets for XSPICE devices, because with 7 the slow
+* edge is taken in one step, rings, and upsets the sampler at tt. KLU solves
+* the 2151 equations about 28 % faster than the default sparse solver.
+.options klu
 .tran 0.5n {tstop} 0 0.5n
-.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut)
+.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done)
 
 .control
 set num_threads=1
+
+stop when v(done) > 0.5
 run
 write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut)
 echo "top run done"

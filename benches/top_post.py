@@ -23,6 +23,12 @@ def main():
                              plot["v(bit)"], plot["v(ready)"], level)
     (run_dir / "bits.txt").write_text("".join(str(value) for value in result.bits) + "\n")
 
+    # Refuse a short run, since two or four bits can all match a stuck output.
+    # The run at code 31 serves the supply figure alone and needs one period.
+    needed = 1 if float(os.environ.get("SIGNOFF_CODE", "0")) > 15 else 8
+    if result.slow_edges < needed:
+        raise wave.WaveformError(f"{result.slow_edges} slow edges scored after ready, {needed} needed")
+
     # Average supply current over whole slow periods after ready
     slow = wave.edges(time, plot["v(sclk)"], level, rising=True)
     after = slow[slow > result.ready_time]
@@ -34,7 +40,10 @@ def main():
     hold_fall = hold_fall[hold_fall > slow[0]]
     if hold_fall.size != 1:
         raise wave.WaveformError(f"hold fell {hold_fall.size} times, once expected")
-    hold_edge = int((slow < hold_fall[0]).sum())
+    # Count an edge up to 1 ns after the fall as the one that clocked it,
+    # because both crossings lie inside one time step and their interpolated
+    # order can flip
+    hold_edge = int((slow < hold_fall[0] + 1e-9).sum())
 
     print(f"ready_us = {result.ready_time * 1e6:.4f}")
     print(f"hold_release_edge = {hold_edge}")

@@ -35,6 +35,7 @@ def check_bits(time, sclk, raw, strobe, bit, ready, level, settle=20e-9):
         raise WaveformError("ready fell after it rose")
 
     slow = edges(time, sclk, level, rising=True)
+    _check_sampler(time, slow, raw, level, settle)
     strobe_rise = edges(time, strobe, level, rising=True)
     strobe_fall = edges(time, strobe, level, rising=False)
     early = int(np.sum(strobe_rise < ready_time))
@@ -57,6 +58,20 @@ def check_bits(time, sclk, raw, strobe, bit, ready, level, settle=20e-9):
         bits.append(int(carried))
         good += carried == sampled
     return BitCheck(after.size - 1, good, early, ready_time, bits)
+
+
+def _check_sampler(time, slow, raw, level, settle):
+    """Raise if raw moved later than settle after the last slow edge."""
+    if slow.size == 0:
+        return
+    moves = np.sort(np.concatenate((edges(time, raw, level, rising=True),
+                                    edges(time, raw, level, rising=False))))
+    for when in moves[moves > slow[0]]:
+        # Allow 1 ns for the clock and output crossings that share a step
+        last = slow[slow <= when + 1e-9].max()
+        if when - last > settle:
+            raise WaveformError(f"raw changed {(when - last) * 1e9:.1f} ns after the slow edge at "
+                                f"{last * 1e6:.4f} us, so the sampler lost its state")
 
 
 def mean_over_periods(time, value, edge_times):

@@ -68,6 +68,14 @@ def test_no_ready_fails():
         bits.check_bits(time, sclk, raw, strobe, bit, np.zeros_like(ready), level=0.9)
 
 
+def test_raw_moving_between_edges_fails():
+    time, sclk, raw, strobe, bit, ready = logic_trace(PATTERN)
+    flip = (time >= 7 * SLOW + 130e-9) & (time < 8 * SLOW)
+    raw[flip] = 1.8 - raw[flip]
+    with pytest.raises(wave.WaveformError, match="lost its state"):
+        bits.check_bits(time, sclk, raw, strobe, bit, ready, level=0.9)
+
+
 def test_mean_over_periods():
     time = np.linspace(0, 10, 10001)
     value = np.where((time % 2) < 1, 3.0, 1.0)
