@@ -92,12 +92,12 @@ adone_out [d_done] [done] to_stop
 * ninth edge before it.
 .param tstop = {code > 15 ? 64u : 110u}
 
-* Cap the step at 0.5 ns. With 1 ns or more the TSPC divider's dynamic nodes
-* and the kit flops lose their state in simulation at ff_hot, and FCLK shows
-* periods from 17 to 400 ns where the ring gives a steady 162 ns. Keep the
-* trtol of 1 that ngspice sets for XSPICE devices, because with 7 the slow
-* edge is taken in one step, rings, and upsets the sampler at tt. KLU solves
-* the 2151 equations about 28 % faster than the default sparse solver.
+* Cap the step at 0.5 ns and keep the trtol of 1 that ngspice sets for
+* XSPICE devices. With a 1 ns cap the sampler flop lost its state at tt, and
+* with trtol 7 a slow edge was taken in one step and rang, which upset the
+* sampler as well. The TSPC divider's dynamic nodes fail the same way with
+* coarse steps (FCLK periods from 17 to 400 ns at ff_hot). KLU solves the
+* 2151 equations 13 to 28 % faster than the default sparse solver.
 .options klu
 .tran 0.5n {tstop} 0 0.5n
 .save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done)

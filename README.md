@@ -65,14 +65,19 @@ The triangle on Cint starts from vss after enable, and SCLK rises each time it r
 
 The thermal noise on Cint of the open noise path peaks near the Cc/Rb high-pass corner, falls as the noise current integrates on Cint above it, and drops faster beyond the amplifier's bandwidth near 1 MHz. The 1/f part, which the jitter row leaves out, lies five to ten times lower from the slow-clock frequency upward.
 
+![Drawn noise amplifier core](doc/plots/noise_amp_layout.png)
+
+The noise amplifier core is drawn by `layout/noise_amp.tcl` from the kit's own device generators in Magic (picture by `doc/layout_png.py`). The R3 and R4 strips form one array of 103 identical res_high_po_0p69 strips with R4 at the centre and a dummy at each end (left column), R1 and R2 sit side by side between dummies, RB is ten strips between dummies (bottom), and both input pairs and their mirror loads are ABBA rows with dummies, each device in its own guard ring. The cell is 162.8 by 215.3 um (35,041 um², noise_amp.area_um2 of the CI run below), which is over the 0.02 mm² area budget of the whole macro, because the 205 um strips of R1, R2 and RB are drawn straight and set the height. The benches simulate its extraction (capacitance only, 866 fF of wiring), and the Miller capacitor and the 1.9 pF coupling capacitor sit above the transistor rows.
+
 ## Use
 
-You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Icarus Verilog, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the cells, compiles the logic and runs the whole circuit at tt in bypass at code 0, then prints the bits it strobed |
-| `make test` | Runs the measurement tests (pytest), the logic testbench in Icarus and then `signoff run signoff/davtrng.toml` whole, and prints `signoff/pending` |
+| `make layout` | Draws the noise amplifier core with Magic and writes build/layout/noise_amp.gds |
+| `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the logic testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` |
 
 `signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` installs the Python packages and runs `make test` on a clean build.
 
@@ -94,6 +99,8 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 ## Operation
 
+The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
+
 After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt (fast bench in the sign-off run of commit b330de0). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
@@ -102,19 +109,22 @@ The calibration, when built, must keep tracking after ready. The estimate keeps 
 
 ## Recorded runs
 
-These runs are not part of CI. The runs in the table were made on commit 591c4a2 with the command given, and their configurations are in `runs/`.
+These runs are not part of CI, and their configurations are in `runs/`. The crossings beyond the five sign-off corners are ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and res and cap set opposite to the process at both temperatures (ss_cold_low_rc, ff_hot_high_rc, ss_hot_low_rc, ff_cold_high_rc). They ran on the netlists of commit 5391748, with the noise amplifier still as a schematic.
 
 | Check | Command | Result |
 |---|---|---|
-| Comparator trip points and tail headroom, slow ramps both ways | `signoff sim runs/slow.toml comparator_trip --corner tt,ss_cold,ff_hot --samples 0` | upper/lower trips 1.055/0.757 V at tt, 1.054/0.752 V at ss_cold, 1.052/0.765 V at ff_hot; tail node at the lower trip 0.19, 0.14 and 0.27 V; delay 3.5 to 39 ns |
-| Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
-| Slow oscillator at the crossings at 1.62 V | `signoff sim runs/slow.toml slow --corner ff_hot_1v62,ss_cold_low_rc,ss_hot --samples 0` | 242.5, 282.3 and 155.7 kHz, first edge 9.5, 10.7 and 12.3 us |
-| Jitter at the crossings | `signoff sim runs/crossings.toml jitter --corner ff_hot_1v62,ss_cold_1v98` | sigma_ns 57.1 and 84.6, period_sigma_ns 196.9 and 275.3, loop bandwidth 1067 and 1201 kHz, high-pass 44.0 and 31.9 kHz |
-| Loop phase margin at the crossings | `signoff sim runs/crossings.toml tia_loop --corner ff_hot_1v62,ss_cold_1v98` | 76.5 and 72.8 degrees |
+| Hand-drawn sheets against the generated netlists | `python3 runs/compare_netlists.py` and netgen (runs/netlist_comparison.md) | every cell matches device by device, the three bias mirrors as parallel units in place of m=5, 8 and 8 (commit b641b25) |
+| Comparator at the crossings, slow ramps both ways | `signoff sim runs/crossings.toml comparator_trip --samples 0` | upper trips 1.046 to 1.057 V, lower 0.757 to 0.764 V, window 0.287 to 0.293 V, tail at the lower trip at least 0.142 V, delay 1.7 to 43.8 ns |
+| Hysteresis loop at the crossings | `signoff sim runs/crossings.toml hyst_loop --samples 0` | no peaking, closed-loop bandwidth 0.59 to 1.09 MHz, resistor voltage 2.8 to 8.2 mV below VREF |
+| Slow oscillator at the crossings | `signoff sim runs/crossings.toml slow --samples 0` | 185.0 to 233.2 kHz, first edge 9.6 to 12.5 us after enable |
+| Amplifier loop at the crossings | `signoff sim runs/crossings.toml tia_loop --samples 0` | phase margin 72.5 to 76.5 deg |
+| Jitter at the crossings | `signoff sim runs/crossings.toml jitter --samples 0` | estimate 58.2 to 81.4 ns, counted period 199 to 269 ns, loop bandwidth 876 to 1453 kHz |
+| Fast oscillator at the crossings | `signoff sim runs/crossings.toml fast --at code=0,31 --samples 0` | duty 49.88 to 50.01 %, FCLK 4.55 MHz (code 0, ff_hot_high_rc) to 43.2 MHz (code 31, ss_hot_low_rc) |
+| Counted period against the spectrum, schematic | `signoff sim runs/pwl.toml pwl --schematic --samples 0` | 244.7 against 241.0 ns at tt and 194.6 against 191.8 ns at ff_cold over 2000 periods |
+| Counted period against the spectrum, extracted core | `signoff sim runs/pwl.toml pwl --samples 0` (commit 9c109f1) | 243.8 against 233.9 ns at tt and 217.5 against 189.5 ns at ff_cold |
+| Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` (commit 591c4a2) | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
 
-The fast oscillator's crossings (ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, ff at 1.98 V and -40 C) gave 49.88 to 50.00 % duty and 6.2 to 43.1 MHz at codes 0 and 31 (`signoff sim runs/fast.toml fast --corner ...`), and the FCLK sweep over the 32 codes rises monotonically at tt, ss_cold and ff_hot (`signoff sim runs/fast.toml sweep --corner ...`, 7.78 to 33.77 MHz at tt). These were run before the slow cells and the OTA output switch changed, which the fast oscillator does not use.
-
-The period sigma was checked once against a transient of the transistor slow oscillator driven by a seeded noise current sized from the .noise spectrum (`benches/jitter_pwl.py`, bench pwl of `runs/crossings.toml`, 19 minutes at tt). Over 1993 periods it measured 245.5 ns against 245.0 ns from the spectrum. That run used the earlier comparator, pump and OTA output, and it has not been repeated on commit 591c4a2.
+The jitter transients at the crossings and all four counted-period runs still used trapezoidal steps, under which the hold flops can lose their state (doc/failures.rst). The crossing figures of fs and slope therefore carry an error of a few percent, and the counted-period runs are not a valid comparison. The counted-period check must be repeated with the present settings, which take about two hours a corner, and it is listed in `signoff/pending`. The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
 
 ## Run times
 

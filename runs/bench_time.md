@@ -1,0 +1,70 @@
+# Bench run times
+
+The whole-circuit bench (`benches/top.sp`) simulates about 360 transistors, 108 res_high_po units, 9 MIM capacitors and 16 kit cells (13 buf_2, 12 of them in the bench, 2 dfrbp_1 and a dfxtp_1) together with the control logic in Icarus. That comes to 2151 equations, because the kit's MOSFET models add internal body and source/drain nodes. The slow bench (`benches/slow.sp`) simulates the slow oscillator alone. Every run uses one ngspice thread.
+
+## Where the time goes
+
+Before the changes, the top bench at ff_hot and code 0 ran 52 us in 126,397 accepted time points, with 12,661 more rejected. 79 % of the steps sat at the 0.5 ns cap. The other steps resolved the ring and divider edges, about 120 extra steps in every FCLK period. Each point took 4.4 Newton iterations (550,797 in all). Device evaluation took 589 s of the 799 s, factorisation 90 s and the solve 41 s. Removing the co-simulated logic and its bridges changed neither the points nor the iterations, so d_cosim costs nothing measurable. The run at code 31 costs about three times as much per microsecond as code 0, because the 33.8 MHz ring adds edges that the truncation error has to resolve.
+
+The slow bench ran 80 us at its 1 ns cap in 81,153 points, with 2.1 iterations a point. It only needs the eighth sclk edge, which comes at 46 us at tt and 58 us at ss_hot.
+
+## Before and after
+
+The runs are `signoff sim signoff/davtrng.toml BENCH --corner C [--at code=N] --samples 0`. Points for the slow bench at ss_hot and ss_cold come from the same deck run by ngspice directly with `rusage all`. CPU times were taken with `/usr/bin/time` on a machine shared with other runs, at a load average of 3 to 9, so they scatter by about 30 % between runs. At the same load the top run at code 31 took 620 s with the sparse solver and 542 s with KLU for 12 us.
+
+| Bench | Corner | Simulated before | Points before | CPU before | Simulated after | Points after | CPU after |
+|---|---|---|---|---|---|---|---|
+| top, code 0 | ff_hot | 52 us | 126,397 | 752 s | 59.7 us | 145,099 | 548 to 764 s |
+| top, code 0 | tt | 52 us | 133,113 | 777 s | 70.2 us | 179,940 | 727 s |
+| top, code 0 | ss_cold | 52 us | 123,633 | 554 s | 83.4 us | 198,678 | 704 s |
+| top, code 31 | tt | 38 us | 209,678 | 1537 s | 35.8 us | 196,989 | 1640 s (load 9) |
+| slow | tt | 80 us | 81,153 | 93 s | 46.4 us | 47,025 | 57 s |
+| slow | ss_hot | 80 us | not run | not run | 58.3 us | 58,951 | 72 s |
+| slow | ss_cold | 80 us | not run | not run | 55.0 us | 55,567 | 75 to 82 s |
+
+| Run after the changes | bits_scored | bits_ok_ratio | early_strobes | idd_ma |
+|---|---|---|---|---|
+| top, ff_hot, code 0 | 8 | 1 | 0 | 0.06947 |
+| top, tt, code 0 | 8 | 1 | 0 | 0.05867 |
+| top, ss_cold, code 0 | 8 | 1 | 0 | 0.05382 |
+| top, tt, code 31 | 1 | 1 | 0 | 0.08179 |
+
+Before, the runs at code 0 scored 6, 4 and 2 edges. The hold was released on the second slow edge in every run. At ff_hot, FCLK was read from the same deck with v(fclk) saved: its 358 periods after 2 us lie within 0.054 % of the 160.60 ns median. The slow figures are unchanged (203.12 kHz and 10.968 us at tt, 170.96 kHz and 13.08 us at ss_cold, 154.26 kHz and 11.98 us at ss_hot).
+
+## What changed
+
+- Both benches count slow edges with XSPICE flops and end the run with `stop when`. The top bench stops on the ninth edge after ready (the second at code 31), and the slow bench on the eighth edge. tstop remains as the limit for a run that never gets there.
+- The top bench uses KLU, which was 27 % faster at code 0 and 13 % faster at code 31. In the slow bench KLU gave 78.5 s against 79.2 s, so it was left out there.
+- The input bridges of the logic have a single threshold. With 0.45 and 0.55 of vdd, a time point that fell between them gave an unknown, Icarus took 0 to x and x to 1 as two rising FCLK edges, and at ff_hot one strobe was cut to a few picoseconds (7 of 8 bits good). The same edge now gives a full FCLK-wide strobe.
+- `meas/bits.py` fails a run whose sampler output moves more than 20 ns after the last slow edge, because only a flop that lost its state in simulation can do that. `benches/top_post.py` fails a run at code 0 that scores fewer than 8 edges.
+
+## What did not help
+
+Screening runs were at ff_hot, code 0, to 30 us, except where a full run is named. The trapezoidal run with the 0.5 ns cap took 398 s and 72,661 points.
+
+| Tried | Points | CPU | Result |
+|---|---|---|---|
+| Gear, 0.5 ns cap | 81,599 | 460 s | slower than trapezoidal |
+| Gear, 1 ns cap | 61,532 | 458 s | 22,071 rejected steps cancel the gain |
+| Gear, 2 ns cap, trtol 7 | 22,716 | 252 s | hold released between edges, an 85 ns FCLK period |
+| Gear, 1 ns cap, trtol 7, KLU (full run) | 71,764 | 396 s | hold glitched on the sixth slow edge, sampler output moved 10 times |
+| Gear, 1 ns cap, trtol 1, KLU (full run) | 123,793 | 660 s | sampler output moved between edges |
+| Gear, 1 ns cap, reltol 1e-4, trtol 7, KLU (full run) | 142,431 | 770 s | clean, but no faster than before |
+| Trapezoidal, 0.5 ns cap, trtol 7 (`set xtrtol=7`) | 62,368 | 312 s | in full runs with KLU a slow edge at tt was taken in one step, rang, and upset the sampler (7 of 8 bits good) |
+| Trapezoidal, 1 ns cap, trtol 1, KLU (full runs) | 92,672 | 543 s | clean at ff_hot and ss_cold, sampler output moved at tt |
+| Trapezoidal, 2 ns cap, trtol 1, KLU (full run) | 87,157 | 537 s | sampler output moved between edges |
+| `bypass=1` | 73,041 | 251 s | slow edges moved by up to 0.67 us and a false sclk edge appeared |
+
+The fast oscillator alone at ff_hot, code 0, over 100 us showed the same limit on the divider: with trtol 7 and a 1 ns trapezoidal cap two of 610 FCLK periods were wrong (down to 99 ns), while trtol 1 at 1 or 2 ns and gear at 1 ns kept every period within 0.5 %. Saving fewer vectors was not tried, because the top bench already saves only those that its script reads.
+
+## Expected cost in CI
+
+| Bench | Runs | CPU per run |
+|---|---|---|
+| top, code 0 | tt, ss_cold, ff_hot | 9 to 13 min |
+| top, code 31 | tt | 21 to 27 min |
+| slow | 5 corners and 30 samples at ss_cold | 40 to 85 s (40 to 59 us simulated) |
+| fast, code 0 | 5 corners | 70 to 100 s |
+| fast, code 31 | 5 corners and 90 samples | about 23 s |
+
+The four top runs therefore need about 55 to 65 CPU minutes, as much as the shorter runs did before, and the code-31 run sets the wall time. The 35 slow runs need about 35 minutes instead of 45.
