@@ -61,4 +61,4 @@ Control logic never reset in co-simulation
    In the first top run ready stayed low while strobe followed every slow edge. The ring stops while enable is low, so no FCLK edge reached the reset synchroniser, and d_cosim starts the logic's inputs at 0 without an event, so the falling edge of enable that drives the asynchronous reset never happened. Every register stayed unknown. The top bench now holds enable high for 20 ns before it falls, which gives the logic the falling edge that silicon does not need.
 
 Glitches on FCLK at ff_hot in the top bench
-   At ff_hot one slow edge in seven produced a strobe only a few picoseconds long, so function missed (6 of 7 edges good). fast_osc alone at ff_hot, code 0, with the top bench's 5 ns step cap showed FCLK periods from 17 to 404 ns while the ring ran a steady 77 to 89 ns, and 1 ns still left one short period. The TSPC divider's dynamic nodes lose their state in simulation when the step is coarse, as the kit flops do. With a 0.5 ns cap FCLK is steady at 161.3 to 162.2 ns, so the top bench caps its step at 0.5 ns.
+   At ff_hot one slow edge in seven produced a strobe only a few picoseconds long, so function missed (6 of 7 edges good). fast_osc alone at ff_hot, code 0, with the top bench's 5 ns step cap showed FCLK periods from 17 to 404 ns while the ring ran a steady 77 to 89 ns, and 1 ns still left one short period. The TSPC divider's dynamic nodes lose their state in simulation when the step is coarse, as the kit flops do. With a 0.5 ns cap FCLK is steady at 161.3 to 162.2 ns, so the top bench caps its step at 0.5 ns. A later look found a second cause of the same short strobe: the logic's input bridges had thresholds at 0.45 and 0.55 of vdd, a time point between them gave an unknown, and Icarus took 0 to x and x to 1 as two rising FCLK edges. The bridges now have a single threshold (runs/bench_time.md).
