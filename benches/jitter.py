@@ -85,7 +85,7 @@ def transient_deck(work, header, netlist, vdd):
         ".control",
         "set num_threads=1",
         "save v(sclk) v(xslow.vint) v(xslow.hold)",
-        "tran 1n 55u 0 1n",
+        "tran 1n 70u 0 1n",
         f"write {work / 'tran.raw'} v(sclk) v(xslow.vint) v(xslow.hold)",
         ".endc",
         ".end",
