@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F3
      - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
      - Moderate
-     - ngspice sets trtol to 1 whenever XSPICE devices are in a deck, which multiplied the time points of the top bench; it now keeps the analog default of 7 and runs gear with KLU and a 1 ns cap. The slow bench stops on its eighth slow edge.
-     - The README's table of CPU minutes per bench and the wall and CPU minutes of the clean-clone CI.
+     - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried let the TSPC divider or a kit flop lose its state. The top run now stops on the ninth slow edge after ready (the second at code 31) and uses KLU, and the slow run stops on its eighth edge. The jitter bench had to move to gear with a 1 ns cap (F4), which costs more than these cuts save.
+     - The README's run table. The clean-clone CI of commit e8623f0 took 51 min and 333 CPU minutes, over the aim, and stays open in ``signoff/pending`` (ci_time).
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F5
      - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
      - Serious
-     - The hysteresis current is set by a loop that holds VREF across 14 segments of the comparator's own degeneration strip, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock now spans 185 to 233 kHz over the five corners and the six crossings.
+     - The hysteresis current is set by a loop that holds VREF across 14 segments of the comparator's own degeneration strip, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock spans 177 to 231 kHz over the five corners in the CI run of commit e8623f0 (with the drawn noise amplifier's wiring on vint) and 185 to 233 kHz at the six crossings on the schematic.
      - Rows slow_frequency (five corners), slow_frequency_mismatch and slow_frequency_mismatch_3sigma (30 samples at ss_hot), and hysteresis_loop_peaking for the new loop's stability.
    * - F6
      - The jitter estimate was lowest at ff_cold (54.0 ns, 51.5 ns on the worst of 30 samples), 3 % above the stretch row's 50 ns before extraction.
@@ -95,5 +95,5 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F8
      - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
      - Serious
-     - The README keeps a table of each bench's runs and CPU minutes, held to 200 with room left for the model, the logic bench and the flow. The model's block runs must share one ngspice process a corner.
-     - The README's table and the clean-clone CI's CPU minutes. The model part stays open with the model.
+     - The README keeps a table of each bench's runs and CPU minutes. The model's block runs must share one ngspice process a corner.
+     - The README's table, which sums to about 255 CPU minutes before the model, the logic bench and the flow, so the fix is not yet reached. Open in ``signoff/pending`` (ci_time).

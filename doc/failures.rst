@@ -46,7 +46,7 @@ OTA sinking the pump current at start
    With enable low, vint sat at 0.22 V instead of vss and the clamp sank 33 uA (operating point of the jitter transient at tt). After enable, at ss_cold the first edge came about 4 us late, and after the slow cells were enlarged the triangle never rose at three crossing corners at 1.62 V. The OTA output was wired straight to vint. With vint near vss MO1 sits in triode with its drain below the tail, so the tail draws the whole pump current out of Cint, and with the tail off MO3 feeds MO2, the tail and MO1 backwards into the clamp. A header on the OTA mirror driven by hold was tried first and failed, because the tail then drew its whole 1.75 uA from vint. A transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, opened by hold) now disconnects the OTA output from vint until the second slow edge. Disabled, vint rests at 76 nV and the clamp carries 13 pA. The oscillator starts at every corner and crossing, with the first edge 9.3 to 13.1 us after enable. Regular devices in that gate were too resistive at vint near VREF at ss_cold and 1.62 V, where they took half the OTA current and the jitter estimate fell to 34.4 ns, so the gate uses lvt devices.
 
 Slow clock carrying the resistor's corner and temperature coefficient
-   At ss, 125 C and 1.98 V with res and cap high the slow clock ran at 154.3 kHz, and 30 mismatch samples there gave 151.4 to 157.4 kHz (mean 154.2, sigma 1.53), so the mean minus three sigma fell below the 150 kHz limit before layout. At ff, -40 C and 1.62 V with res and cap low it ran at 268.4 kHz, where the jitter estimate was lowest (`signoff sim signoff/davtrng.toml slow --corner ss_hot,ff_cold` on commit 014f8be). The hysteresis was a bench-derived 1 uA across 260 kOhm of res_high_po, so the period followed R times C. The hysteresis current is now set by a loop that holds VREF across 14 segments of the same res_high_po strip as the degeneration, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock is 185.1 kHz at ss_hot and 232.8 kHz at ff_cold, 30 samples at ss_hot give 178.4 to 190.1 kHz (sigma 3.0), and the estimate at ff_cold rises from 54.0 to 58.7 ns.
+   At ss, 125 C and 1.98 V with res and cap high the slow clock ran at 154.3 kHz, and 30 mismatch samples there gave 151.4 to 157.4 kHz (mean 154.2, sigma 1.53), so the mean minus three sigma fell below the 150 kHz limit before layout. At ff, -40 C and 1.62 V with res and cap low it ran at 268.4 kHz, where the jitter estimate was lowest (`signoff sim signoff/davtrng.toml slow --corner ss_hot,ff_cold` on commit 014f8be). The hysteresis was a bench-derived 1 uA across 260 kOhm of res_high_po, so the period followed R times C. The hysteresis current is now set by a loop that holds VREF across 14 segments of the same res_high_po strip as the degeneration, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. On the netlists of commit 5391748 the clock is 185.1 kHz at ss_hot and 232.8 kHz at ff_cold, 30 samples at ss_hot give 178.4 to 190.1 kHz (sigma 3.0), and the estimate at ff_cold rises from 54.0 to 58.7 ns.
 
 Hysteresis current loop peaking by 6 to 16 dB
    The first loop had a 1 uA OTA tail and a 0.5 pF Miller capacitor with a 65 kOhm nulling resistor. The output PMOS and its copy, 8 x 8 um each for matching, put about 1 pF on the OTA output, so the second pole sat near 3 MHz, below the 4.6 MHz crossing, and the closed loop peaked by 6.3 dB at ss_cold and 16.1 dB at ff_hot. The tail is now 0.25 uA and the Miller capacitor 1 pF without a nulling resistor, which puts the crossing near 0.6 to 1.1 MHz. The closed loop shows no peaking at any of the five corners.

@@ -19,26 +19,28 @@ davtrng is a thermal-noise true random number source for the crypto coprocessor 
                                     bypass or calibration, ready, bit, strobe, trim
 ```
 
-The leaf cells are xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), and the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng). The control logic is `rtl/davtrng_ctrl.sv`. The calibration search is not built yet, so the macro runs in bypass only (see Open items).
+The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng), and the noise amplifier core is drawn in Magic Tcl in `layout/`. The control logic is `rtl/davtrng_ctrl.sv`. The calibration search is not built yet, so the macro runs in bypass only (see Open items).
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the sign-off run of commit b330de0 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN). Every figure is from the schematic, with estimated wire loads, since no layout is drawn yet. Rows from the model, the logic sign-off bench and the flow are not built and stay open.
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit e8623f0, with shared/ beside it and an empty HOME. That run ended SIGNOFF FAIL, because 6 of the 60 mismatch runs of the jitter bench at ss_cold stopped at 55 us with seven slow edges where eight are needed, so the row jitter_mismatch has no figure in it. Commit ea86a12 runs the jitter transient to 70 us, which reaches the eighth edge of the slowest of those samples at 56 us with room to spare. signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. Rows from the model, the logic sign-off bench and the flow are not built and stay open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 58.242 | ns | ff_hot | 58.242 | 85.898 | met on the schematic |
-| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 58.242 | ns | ff_hot | 58.242 | 85.898 | met on the schematic (stretch) |
-| Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 170.96 | kHz | ss_cold | 170.96 | 238.28 | met on the schematic |
-| First slow-clock edge after enable, transistors | at most 30 | 13.08 | us | ss_cold | 9.2579 | 13.08 | met on the schematic |
-| Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 73.349 | deg | ss_cold | 73.349 | 75.292 | met on the schematic |
-| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.891 | % | ff_hot code=31 | 49.891 | 50.04 | met on the schematic |
+| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.53 | ns | ff_hot | 57.53 | 82.191 | met on the schematic |
+| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.53 | ns | ff_hot | 57.53 | 82.191 | met on the schematic (stretch) |
+| Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 177.1 | kHz | ss_cold | 177.1 | 231.25 | met on the schematic |
+| First slow-clock edge after enable, transistors | at most 30 | 13.182 | us | ss_cold | 9.3573 | 13.182 | met on the schematic |
+| Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 71.701 | deg | ff_cold | 71.701 | 74.528 | met |
+| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.861 | % | ff_cold code=31 | 49.861 | 50.04 | met on the schematic |
 | Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.775 | % | ff_hot code=31 sample 6 | 49.775 | 50.117 | met on the schematic |
 | Fast-clock frequency at the highest trim code, transistors | at most 125 | 41.864 | MHz | ff_hot code=31 | 23.25 | 41.864 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic at tt, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08179 | mA | tt code=31 | 0.08179 | 0.08179 | met on the schematic |
+| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08398 | mA | tt code=31 | 0.08398 | 0.08398 | met on the schematic |
 | Jitter sigma over fast period after calibration, model | at least 2, at most 4 |  |  |  |  |  | not measured |
 | Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 |  |  |  |  |  | not measured |
 | Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 |  |  |  |  |  | not measured (stretch) |
@@ -48,14 +50,17 @@ The table is copied from `build/signoff/davtrng/spec/table.md` of the sign-off r
 | Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
-| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 81.826 | ns | ss_cold sample 19 | 81.826 | 88.032 | met on the schematic |
-| Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 164.02 | kHz | ss_cold sample 24 | 164.02 | 175.45 | met on the schematic |
+| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 |  | ns |  |  |  | not measured |
+| Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.65 | kHz | ss_hot sample 9 | 176.65 | 193.72 | met on the schematic |
+| Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.06 | kHz | ss_hot, 3sigma of 30 samples | 172.06 | 194.82 | met on the schematic |
+| Closed-loop peaking of the comparator's hysteresis current loop, vref to the resistor voltage, transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| Slow edges scored after ready by the function rows, transistors and logic, bypass code 0 | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 72.8 ns at tt, 85.9 ns at ss_cold and 58.2 ns at ff_hot, and the slow clock runs at 203.1, 171.0 and 238.3 kHz. The period sigma that the logic will count is 242, 280 and 199 ns, about 3.3 times the estimate. The top bench strobed 4, 2 and 6 bits after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, and the hold was released on the second slow edge at every corner. The supply current of 0.082 mA at code 31 is that of the transistors; the logic's share waits for the flow.
+Per corner in the same run, the jitter estimate is 71.2 ns at tt, 82.2 ns at ss_cold, 57.5 ns at ff_hot, 80.1 ns at ss_hot and 58.2 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3 and 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors; the logic's share waits for the flow.
 
 ## Curves
 
-The plots are written by `doc/plots.py` from the sign-off run of commit b330de0 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`).
+The plots are written by `doc/plots.py` from the sign-off run of commit b330de0, before the hysteresis loop and the drawn core, and have not been redrawn since (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`).
 
 ![Slow oscillator from enable at tt](doc/plots/slow_triangle_tt.png)
 
@@ -101,7 +106,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt (fast bench in the sign-off run of commit b330de0). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt (fast bench in the sign-off run of commit e8623f0). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
@@ -128,17 +133,19 @@ The jitter transients at the crossings and all four counted-period runs still us
 
 ## Run times
 
-The longest bench is top: ngspice with the control logic in Icarus, one thread, a 0.5 ns step cap and about 400 transistors.
+Every run is one ngspice thread. The table gives each bench's runs in `signoff run signoff/davtrng.toml` and the CPU time of one run, measured alone or beside a few other runs (runs/bench_time.md has the top and slow benches in detail). The longest single run is top at tt and code 31, which must reach one whole slow period after ready with the 33.8 MHz ring and a 0.5 ns step cap.
 
-| Run | Simulated time | Time points | CPU time | Commit |
-|---|---|---|---|---|
-| `signoff sim signoff/davtrng.toml top --corner ss_cold --at code=0 --samples 0` | 52 us | 123,633 | 9 min 16 s | 591c4a2 |
+| Bench | Runs in CI | CPU per run | CPU minutes |
+|---|---|---|---|
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 9 to 13 min | about 35 |
+| top, code 31 (tt) | 1 | 21 to 27 min | about 25 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold) | 65 | about 100 s | about 110 |
+| slow (5 corners, 30 samples at ss_hot) | 35 | 57 to 82 s | about 40 |
+| fast (5 corners at codes 0 and 31, 30 samples at code 31 at three corners) | 100 | 23 s at code 31, 70 to 100 s at code 0 | about 43 |
+| tia_loop, hyst_loop, the planted fault and signoff/noise_amp.toml | about 25 | seconds | about 3 |
 
-| `signoff sim` run of top at tt, code 31, inside the CI run | 38 us | 209,678 | 23 min 16 s wall | b330de0 |
-| `signoff sim` run of top at tt, code 0, inside the CI run | 52 us | 133,113 | 11 min 19 s wall | b330de0 |
-
-The whole `.ci/run` of commit b330de0 on a clean clone took 29 min 0 s on 8 cores (153 min of CPU). The top run at code 31 is the longest and sets that time. The wall times inside CI are those of one ngspice thread sharing the machine with the other runs.
+The sum is about 255 CPU minutes. The clean-clone `.ci/run` of commit e8623f0 took 51 min 24 s on 8 cores and 332.6 CPU minutes, with up to six other simulations running beside it for most of its length, and its top run at tt and code 31 took about 45 minutes of wall time. Both figures are over the aim of 30 minutes and 200 CPU minutes, before the model, the logic bench and the flow are added, and the item stays open in `signoff/pending`. The jitter bench's mismatch runs are now the largest share, because its transient needs gear with a 1 ns cap to keep the hold flops from losing their state (doc/failures.rst).
 
 ## Open items
 
-Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan and of the first cut in `doc/design_review.rst`.
