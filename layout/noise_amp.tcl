@@ -197,6 +197,26 @@ proc pin {name layer x y use class} {
     port class $class
 }
 
+# Place a MIM capacitor with its lower left at x y, its top plate on a spine
+# line and its bottom plate taken down and under it to tia_out. Keep metal 4
+# routes 1.5 um clear of the capacitors to stay off capm's spacing rules.
+proc capacitor {name x y top_net args} {
+    global spine_x
+    lassign [outline {*}$args] x1 y1
+    device $name [expr {$x - $x1}] [expr {$y - $y1}] {*}$args
+    set plate [lindex [contacts $name mimcapcontact] 0]
+    set column [lindex [contacts $name via3] 0]
+    set plate_y [lindex [center $plate] 1]
+    wire metal4 1.0 [dict get $spine_x $top_net] $plate_y [expr {[lindex $plate 0] + 1.0}] $plate_y
+    via via3 [dict get $spine_x $top_net] $plate_y
+    lassign [center $column] column_x
+    set under_y [expr {[lindex [ring $name] 1] - 1.5}]
+    wire metal4 0.6 $column_x [lindex $column 1] $column_x $under_y
+    wire metal4 0.6 [dict get $spine_x tia_out] $under_y $column_x $under_y
+    via via3 [dict get $spine_x tia_out] $under_y
+    return [list $plate_y $under_y]
+}
+
 proc draw {} {
     global build taps above below spine_x
     set taps {}
@@ -409,38 +429,15 @@ proc draw {} {
     }
 
     # Coupling capacitor, bottom plate taken down and under it to tia_out
-    # Keep metal 4 routes 1.5 um clear of the capacitors to stay off capm's spacing rules.
     set coupling {cap_mim_m3_1 w 31 l 31}
-    lassign [outline {*}$coupling] x1 y1 x2 y2
-    device cc [expr {$row_x + 10.0 - $x1}] [expr {$floor + 3.0 - $y1}] {*}$coupling
-    set plate [lindex [contacts cc mimcapcontact] 0]
-    set column [lindex [contacts cc via3] 0]
-    set plate_y [lindex [center $plate] 1]
-    wire metal4 1.0 [dict get $spine_x ota_in] $plate_y [expr {[lindex $plate 0] + 1.0}] $plate_y
-    via via3 [dict get $spine_x ota_in] $plate_y
+    lassign [capacitor cc [expr {$row_x + 10.0}] [expr {$floor + 3.0}] ota_in {*}$coupling] plate_y under_y
     dict lappend reach ota_in $plate_y
-    lassign [center $column] column_x
-    set under_y [expr {[lindex [ring cc] 1] - 1.5}]
-    wire metal4 0.6 $column_x [lindex $column 1] $column_x $under_y
-    wire metal4 0.6 [dict get $spine_x tia_out] $under_y $column_x $under_y
-    via via3 [dict get $spine_x tia_out] $under_y
     dict lappend reach tia_out $under_y
 
     # Miller capacitor above it, stage1 on the top plate
     set miller {cap_mim_m3_1 w 8.5 l 8.5}
-    lassign [outline {*}$miller] x1 y1
-    device cm [expr {$row_x + 10.0 - $x1}] [expr {[lindex [ring cc] 3] + 4.0 - $y1}] {*}$miller
-    set plate [lindex [contacts cm mimcapcontact] 0]
-    set column [lindex [contacts cm via3] 0]
-    set plate_y [lindex [center $plate] 1]
-    wire metal4 1.0 [dict get $spine_x stage1] $plate_y [expr {[lindex $plate 0] + 1.0}] $plate_y
-    via via3 [dict get $spine_x stage1] $plate_y
+    lassign [capacitor cm [expr {$row_x + 10.0}] [expr {[lindex [ring cc] 3] + 4.0}] stage1 {*}$miller] plate_y under_y
     dict lappend reach stage1 $plate_y
-    lassign [center $column] column_x
-    set under_y [expr {[lindex [ring cm] 1] - 1.5}]
-    wire metal4 0.6 $column_x [lindex $column 1] $column_x $under_y
-    wire metal4 0.6 [dict get $spine_x tia_out] $under_y $column_x $under_y
-    via via3 [dict get $spine_x tia_out] $under_y
     dict lappend reach tia_out $under_y
 
     # Spine lines, and the ports at their top ends in the schematic's order
