@@ -23,7 +23,7 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit e8623f0, with shared/ beside it and an empty HOME. That run ended SIGNOFF FAIL, because 6 of the 60 mismatch runs of the jitter bench at ss_cold stopped at 55 us with seven slow edges where eight are needed, so the row jitter_mismatch has no figure in it. Commit ea86a12 runs the jitter transient to 70 us, which reaches the eighth edge of the slowest of those samples at 56 us with room to spare. signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit e8623f0, with shared/ beside it and an empty HOME. That run ended SIGNOFF FAIL, because 6 of the 60 mismatch runs of the jitter bench at ss_cold stopped at 55 us with seven slow edges where eight are needed, so the row jitter_mismatch has no figure in it. Commit ea86a12 runs the jitter transient to 70 us, which reaches the eighth edge of the slowest of those samples at 56 us with room to spare. With it, `signoff sim signoff/davtrng.toml jitter --corner ss_cold --samples 30` gave 78.7 to 86.7 ns on all 30 samples (the row's limit is 35 ns), but the whole CI has not been repeated on that commit. signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
 The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. Rows from the model, the logic sign-off bench and the flow are not built and stay open.
 
