@@ -197,6 +197,17 @@ proc pin {name layer x y use class} {
     port class $class
 }
 
+# Place small switches in a row from x, each tied to its well or substrate net
+proc switch_row {x y net track_y devices} {
+    foreach {name parameters gate nets} $devices {
+        lassign [outline {*}$parameters] x1 - x2
+        device $name [expr {$x - $x1}] $y {*}$parameters
+        mos $name $gate $nets
+        tie $name $net $track_y
+        set x [expr {$x + $x2 - $x1 + 2.5}]
+    }
+}
+
 # Place a MIM capacitor with its lower left at x y, its top plate on a spine
 # line and its bottom plate taken down and under it to tia_out. Keep metal 4
 # routes 1.5 um clear of the capacitors to stay off capm's spacing rules.
@@ -355,16 +366,10 @@ proc draw {} {
     foreach index {2 3} { mos ota$index vref {tail_ota mirror_ota tail_ota} }
     tie ota0 vss [dict get $below vss]
     set x [expr {[lindex [ring ota5] 2] + 2.5}]
-    foreach {name parameters gate nets} {
+    switch_row $x $y vss [dict get $below vss] {
         ms1 {nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0 viagl 100 viagr 100} hold {ota_in vref}
         ms4 {nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0 viagl 100 viagr 100} hold {ring hold_b}
         ms5 {nfet_01v8_lvt w 1 l 0.35 nf 1 topc 1 botc 0 viagl 100 viagr 100} hold_b {iout ota_out}
-    } {
-        lassign [outline {*}$parameters] x1 - x2
-        device $name [expr {$x - $x1}] $y {*}$parameters
-        mos $name $gate $nets
-        tie $name vss [dict get $below vss]
-        set x [expr {$x + $x2 - $x1 + 2.5}]
     }
     set floor [expr {$y + $y2 + $gap + 3 * $step}]
 
@@ -405,15 +410,9 @@ proc draw {} {
     mos ms6 hold {ota_out iout}
     tie load0 vdd [dict get $below vdd]
     set x [expr {[lindex [ring ms6] 2] + 2.5}]
-    foreach {name parameters gate nets} {
+    switch_row $x $y vdd [dict get $below vdd] {
         ms3 {pfet_01v8 w 0.84 l 0.15 nf 1 topc 1 botc 0 viagl 100 viagr 100} hold {ring hold_b}
         ms2 {pfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0 viagl 100 viagr 100} hold_b {ota_in vref}
-    } {
-        lassign [outline {*}$parameters] x1 - x2
-        device $name [expr {$x - $x1}] $y {*}$parameters
-        mos $name $gate $nets
-        tie $name vdd [dict get $below vdd]
-        set x [expr {$x + $x2 - $x1 + 2.5}]
     }
     set floor [expr {$y + $y2 + $gap + 2 * $step}]
 
