@@ -76,7 +76,6 @@ def transient_deck(work, header, netlist, vdd):
         "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
         "Csclk sclk 0 10f",
         "",
-        "",
         "* Use the slow bench's gear, reltol and 1 ns cap. With the default trapezoidal",
         "* steps the dfrbp_1 hold flops lose their state across an sclk edge, the OTA",
         "* is cut off from vint for whole periods, and the slope and fs move by percent.",
@@ -276,6 +275,15 @@ def rising_corner(freq, response, reference):
     return float(np.exp(np.interp(np.log(level), np.log(response[[k, k + 1]]), np.log(freq[[k, k + 1]]))))
 
 
+def check_hold(time, hold, level, released):
+    """Raise if hold rises again after released, which only hold flops that lost their state can do."""
+    returns = edges(time, hold, level, rising=True)
+    returns = returns[returns > released]
+    if returns.size:
+        raise BenchError(f"hold rose again {returns.size} times, first at {returns[0] * 1e6:.2f} us, "
+                         "so the hold flops lost their state")
+
+
 def transient_figures(path):
     plots = read_raw(path)
     plot = plots[0]
@@ -293,11 +301,7 @@ def transient_figures(path):
     fs = (used.size - 1) / (used[-1] - used[0])
 
     # Refuse a run whose hold came back after its release on the second edge
-    hold = np.real(plot["v(xslow.hold)"])
-    returns = edges(time, hold, level, rising=True)
-    returns = returns[returns > rise[1]]
-    if returns.size:
-        raise BenchError(f"hold rose again at {returns[0] * 1e6:.2f} us, so the hold flops lost their state")
+    check_hold(time, np.real(plot["v(xslow.hold)"]), level, rise[1])
 
     # Take the ramp window from the triangle itself, because comparator offset under mismatch
     # can move both thresholds by tens of millivolts away from vref.
@@ -368,7 +372,8 @@ def main():
     loop_bw = falling_corner(freq, tia_divider, tia_divider[0])
 
     # Cc/Rb high-pass from the same source seen at the OTA input
-    coupling = divider_density(ota_plot, resistors) / tia_divider
+    ota_divider = divider_density(ota_plot, resistors)
+    coupling = ota_divider / tia_divider
     plateau_band = (freq > 5 * fs) & (freq < 20 * fs)
     plateau = float(np.median(coupling[plateau_band]))
     highpass = rising_corner(freq, coupling, plateau)
@@ -376,7 +381,7 @@ def main():
     # OTA transconductance over the pump current, with Cint from the slope
     vint_divider = divider_density(vint_plot, resistors)
     band = (freq > fs) & (freq < 2 * fs)
-    gm_over_ich = float(np.median(vint_divider[band] / divider_density(ota_plot, resistors)[band] * 2 * np.pi * freq[band])) / slope
+    gm_over_ich = float(np.median(vint_divider[band] / ota_divider[band] * 2 * np.pi * freq[band])) / slope
 
     figures = {
         "sigma_ns": sigma * 1e9,

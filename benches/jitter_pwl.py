@@ -136,10 +136,7 @@ def main():
     sclk = np.real(long_plot["v(sclk)"])
     rise = edges(t, sclk, 0.5 * vdd, rising=True)
     fall = edges(t, sclk, 0.5 * vdd, rising=False)
-    returns = edges(t, np.real(long_plot["v(hold)"]), 0.5 * vdd, rising=True)
-    returns = returns[returns > SETTLE / 4]
-    if returns.size:
-        raise jitter.BenchError(f"hold rose again {returns.size} times, first at {returns[0] * 1e6:.2f} us")
+    jitter.check_hold(t, np.real(long_plot["v(hold)"]), 0.5 * vdd, SETTLE / 4)
     rise = rise[rise > SETTLE]
     periods = np.diff(rise)
     if periods.size < PERIODS // 2:
