@@ -197,6 +197,14 @@ proc pin {name layer x y use class} {
     port class $class
 }
 
+# Place six identical units side by side from x, for a dummy, A, B, B, A, dummy row
+proc unit_row {prefix x y args} {
+    lassign [outline {*}$args] x1 - x2
+    foreach index {0 1 2 3 4 5} {
+        device $prefix$index [expr {$x - $x1 + $index * ($x2 - $x1)}] $y {*}$args
+    }
+}
+
 # Place small switches in a row from x, each tied to its well or substrate net
 proc switch_row {x y net track_y devices} {
     foreach {name parameters gate nets} $devices {
@@ -317,9 +325,7 @@ proc draw {} {
     set below [tracks [expr {$floor + $gap}] $step {vss mirror_amp stage1 tail_amp}]
     lassign [outline {*}$unit] x1 y1 x2 y2
     set y [expr {$floor + $gap + 3 * $step + $gap - $y1}]
-    foreach role {dummy a b b a dummy} index {0 1 2 3 4 5} {
-        device input$index [expr {$row_x - $x1 + $index * ($x2 - $x1)}] $y {*}$unit
-    }
+    unit_row input $row_x $y {*}$unit
     set above [tracks [expr {$y + $y2 + $gap}] $step {tap inn}]
     foreach index {0 5} { dummy input$index }
     foreach index {1 4} { mos input$index tap {tail_amp stage1 tail_amp} }
@@ -357,9 +363,7 @@ proc draw {} {
     set below [tracks [expr {$floor + $gap}] $step {vss iout hold_b vref ota_in mirror_ota ota_out tail_ota}]
     lassign [outline {*}$unit] x1 y1 x2 y2
     set y [expr {$floor + $gap + 7 * $step + $gap - $y1}]
-    foreach index {0 1 2 3 4 5} {
-        device ota$index [expr {$row_x - $x1 + $index * ($x2 - $x1)}] $y {*}$unit
-    }
+    unit_row ota $row_x $y {*}$unit
     set above [tracks [expr {$y + $y2 + $gap}] $step {ota_in vref hold hold_b}]
     foreach index {0 5} { dummy ota$index }
     foreach index {1 4} { mos ota$index ota_in {tail_ota ota_out tail_ota} }
@@ -378,9 +382,7 @@ proc draw {} {
     set below [tracks [expr {$floor + $gap + 0.6}] $step {vdd tia_out stage1 mirror_amp}]
     lassign [outline {*}$unit] x1 y1 x2 y2
     set y [expr {$floor + 0.6 + $gap + 3 * $step + $gap - $y1}]
-    foreach index {0 1 2 3 4 5} {
-        device mirror$index [expr {$row_x - $x1 + $index * ($x2 - $x1)}] $y {*}$unit
-    }
+    unit_row mirror $row_x $y {*}$unit
     set second {pfet_01v8_lvt w 5 l 2 nf 1 topc 1 botc 0 viagl 100 viagr 100}
     lassign [outline {*}$second] x1
     device ma5 [expr {[lindex [ring mirror5] 2] - $x1}] $y {*}$second
@@ -397,9 +399,7 @@ proc draw {} {
     set below [tracks [expr {$floor + $gap + 0.6}] $step {vdd vref ota_in hold_b iout ota_out mirror_ota}]
     lassign [outline {*}$unit] x1 y1 x2 y2
     set y [expr {$floor + 0.6 + $gap + 6 * $step + $gap - $y1}]
-    foreach index {0 1 2 3 4 5} {
-        device load$index [expr {$row_x - $x1 + $index * ($x2 - $x1)}] $y {*}$unit
-    }
+    unit_row load $row_x $y {*}$unit
     set switch {pfet_01v8_lvt w 2 l 0.35 nf 1 topc 1 botc 0 viagl 100 viagr 100}
     lassign [outline {*}$switch] x1
     device ms6 [expr {[lindex [ring load5] 2] - $x1}] $y {*}$switch
