@@ -44,7 +44,12 @@ xclkbuf fclk vss vss vdd vdd fclk_logic sky130_fd_sc_hd__clkbuf_1
 clogic fclk_logic 0 20f
 
 .save v(fclk) v(vdd)
-.tran 50p {tstop}
+* Cap the step at 200 ps with reltol 1e-4. Against 20 ps steps with gear and
+* reltol 1e-5 this holds the duty within 0.01 points and the frequency within
+* 0.2 %; the 50 ps cap with the default reltol it replaces read the frequency
+* 0.5 % high at code 0 and took four times as long (runs/bench_time.md).
+.options reltol=1e-4
+.tran 50p {tstop} 0 200p
 
 .control
 set num_threads=1

@@ -18,8 +18,17 @@ from meas.wave import edges  # noqa: E402
 
 VREF = 0.9
 WINDOW_FRACTION = 0.7
-SKIP_PERIODS = 2
+# The period creeps by 0.6 % over the first five periods after the hold
+# release while the Cc/Rb coupling settles, and stays within 0.05 % after
+SKIP_PERIODS = 5
 MIN_PERIODS = 5
+# The transient stops on this rising sclk edge: five periods skipped, then six
+# periods and at least ten ramps measured
+STOP_EDGE = SKIP_PERIODS + MIN_PERIODS + 2
+TRAN_CAP = 5e-9
+# Only a run that never reaches STOP_EDGE runs this long: a first edge 30 us
+# after the enable at 1 us and a 150 kHz clock, the limits, reach it by 105 us
+TRAN_STOP = 110e-6
 CELL_PREFIXES = ("xbias.", "xamp.", "xpump.", "xcomp.")
 AMPLIFIER = ("xamp", "noise_amp")
 DIVIDER_NET = "tap"
@@ -69,22 +78,82 @@ def common_lines(title, header, netlist, vdd):
     ]
 
 
+def slow_osc_body():
+    """Lines of the slow oscillator subcircuit, without its .subckt and .ends lines."""
+    lines = (ROOT / "spice" / "slow_osc.spice").read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt slow_osc"))
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    body = lines[start + 1:end]
+    if any(line.lower().startswith((".subckt", ".include")) for line in body):
+        raise BenchError("slow_osc.spice must hold one flat subcircuit")
+    return body
+
+
+def ideal_hold_body(vdd):
+    """The slow oscillator with its two hold flops replaced by XSPICE flops.
+
+    The transistor flops (two dfrbp_1) need gear steps capped at 1 ns, or
+    they lose their state across an sclk edge; the slow and top benches
+    simulate them so. Here they only release hold on the second rising sclk
+    edge, and ideal flops do that at any step, so the transient can take
+    steps of up to TRAN_CAP on the ramps.
+    """
+    body = slow_osc_body()
+    flops = [line for line in body if line.lower().startswith("xhold")]
+    if len(flops) != 2 or not all("dfrbp_1" in line.lower() for line in flops):
+        raise BenchError("slow_osc.spice no longer holds the two dfrbp_1 hold flops xhold1 and xhold2")
+    lines = [line for line in body if not line.lower().startswith("xhold")]
+    lines += [
+        "* hold: low from the second rising sclk edge after enable, as xhold1 and xhold2",
+        f".model hold_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
+        f".model hold_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} "
+        "t_rise=100p t_fall=100p input_load=1f)",
+        ".model hold_flop d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=100p fall_delay=100p)",
+        ".model hold_inv d_inverter(rise_delay=1p fall_delay=1p)",
+        "ahold_in [sclk enable] [d_sclk d_enable] hold_in",
+        "ahold_rst d_enable d_reset hold_inv",
+        "ahold1 d_enable d_sclk NULL d_reset d_first NULL hold_flop",
+        "ahold2 d_first d_sclk NULL d_reset NULL d_hold hold_flop",
+        "ahold_out [d_hold] [hold] hold_out",
+        "* clock pins of the two flops",
+        "chold_clk sclk vss 4f",
+    ]
+    return lines
+
+
 def transient_deck(work, header, netlist, vdd):
     lines = common_lines("jitter transient: whole slow oscillator from enable", header, netlist, vdd)
+    counter = [f"aedge{k} {'d_high' if k == 1 else f'd_edge{k - 1}'} d_count_clk NULL NULL d_edge{k} NULL edge_flop"
+               for k in range(1, STOP_EDGE + 1)]
     lines += [
         f"Venable enable 0 pwl(0 0 1u 0 1.005u {vdd})",
-        "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
+        "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc_ideal_hold",
         "Csclk sclk 0 10f",
         "",
-        "* Use the slow bench's gear, reltol and 1 ns cap. With the default trapezoidal",
-        "* steps the dfrbp_1 hold flops lose their state across an sclk edge, the OTA",
-        "* is cut off from vint for whole periods, and the slope and fs move by percent.",
+        ".subckt slow_osc_ideal_hold vdd vss vref enable ib_amp ib_pump ib_comp sclk",
+        *ideal_hold_body(vdd),
+        ".ends",
+        "",
+        f"* Count {STOP_EDGE} rising sclk edges for the stop below: the hold release on",
+        "* the second, the settling after it, then the periods and ramps that are measured",
+        f".model edge_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
+        ".model edge_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p input_load=1f)",
+        ".model edge_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        "aedge_in [sclk vdd] [d_count_clk d_high] edge_in",
+        *counter,
+        f"aedge_done [d_edge{STOP_EDGE}] [done] edge_out",
+        "",
+        f"* Gear with reltol 1e-4 and a {TRAN_CAP * 1e9:g} ns cap: at tt it moved fs by 0.01 % and",
+        "* the slope by less than 1e-5 against 1 ns steps (runs/bench_time.md).",
         ".options method=gear reltol=1e-4",
         "",
         ".control",
         "set num_threads=1",
-        "save v(sclk) v(xslow.vint) v(xslow.hold)",
-        "tran 1n 70u 0 1n",
+        "* keep the analog trtol of 7, which ngspice lowers to 1 for XSPICE devices",
+        "set xtrtol=7",
+        "save v(sclk) v(xslow.vint) v(xslow.hold) v(done)",
+        "stop when v(done) > 0.5",
+        f"tran 1n {TRAN_STOP * 1e6:g}u 0 {TRAN_CAP * 1e9:g}n",
         f"write {work / 'tran.raw'} v(sclk) v(xslow.vint) v(xslow.hold)",
         ".endc",
         ".end",

@@ -22,24 +22,13 @@ spec.loader.exec_module(jitter)
 SEED = 1
 PERIODS = int(os.environ.get("JITTER_PWL_PERIODS", "2000"))
 STEP = 20e-9
-MAX_STEP = 1e-9
+MAX_STEP = jitter.TRAN_CAP
 SETTLE = 40e-6
 HOLD_INDUCTANCE = 1e3
 
 
 def log(message):
     print(f"jitter_pwl: {message}", flush=True)
-
-
-def slow_osc_body():
-    """Lines of the slow oscillator subcircuit, to be placed at the top level."""
-    lines = (ROOT / "spice" / "slow_osc.spice").read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt slow_osc"))
-    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
-    body = lines[start + 1:end]
-    if any(line.lower().startswith((".subckt", ".include")) for line in body):
-        raise jitter.BenchError("slow_osc.spice must hold one flat subcircuit")
-    return body
 
 
 def noise_current(freq, density_v, ich, slope, duration):
@@ -79,19 +68,21 @@ def long_deck(work, header, netlist, vdd, stop, source):
         "Rring ib_ring 0 100k",
         "Csclk sclk 0 10f",
         "",
-        "* slow oscillator, flat so that vint can take the noise current",
-        *slow_osc_body(),
+        "* slow oscillator, flat so that vint can take the noise current, with",
+        "* the jitter bench's ideal hold flops",
+        *jitter.ideal_hold_body(vdd),
         "",
         "* seeded noise current",
         "Anoise %i([vint]) noise_file",
         f".model noise_file filesource (file=\"{source}\" amploffset=[0] amplscale=[1] "
         "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
         "",
-        "* The hold flops lose their state under trapezoidal steps, as in the jitter bench",
+        "* gear, reltol and step cap as in the jitter bench's transient",
         ".options method=gear reltol=1e-4",
         "",
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "save v(sclk) v(vint) v(hold)",
         f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
         f"write {work / 'long.raw'} v(sclk) v(vint) v(hold)",

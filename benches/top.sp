@@ -68,6 +68,7 @@ xbuf_trim0 trim0_logic 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
 .model count_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model count_and d_and(rise_delay=1p fall_delay=1p)
 .model count_or d_or(rise_delay=1p fall_delay=1p)
+.model count_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model to_stop dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p input_load=1f)
 vsupply_only supply_only 0 {code > 15 ? vdd : 0}
 asupply_only [supply_only] [d_supply_only] to_logic
@@ -80,16 +81,24 @@ acount6 after5 d_sclk NULL NULL after6 NULL count_flop
 acount7 after6 d_sclk NULL NULL after7 NULL count_flop
 acount8 after7 d_sclk NULL NULL after8 NULL count_flop
 acount9 after8 d_sclk NULL NULL after9 NULL count_flop
-ashort [d_supply_only after2] short_done count_and
+
+* Count the slow edges since enable, for the supply run at code 31
+adisabled d_enable d_disabled count_inv
+asince1 d_enable d_sclk NULL d_disabled since1 NULL count_flop
+asince2 since1 d_sclk NULL d_disabled since2 NULL count_flop
+asince3 since2 d_sclk NULL d_disabled since3 NULL count_flop
+ashort [d_supply_only since3] short_done count_and
 adone [short_done after9] d_done count_or
 adone_out [d_done] [done] to_stop
 
 * Stop on the ninth slow edge after ready, which closes the eighth scored
 * period. At code 31 the run serves only the supply figure at tt and stops on
-* the second edge, one whole period after ready, because its fast ring costs
-* most per microsecond. tstop only ends a run whose ready never rises: a first
-* edge 30 us after enable and a 150 kHz clock, the limits, still reach the
-* ninth edge before it.
+* the third slow edge, one whole period after the hold release on the second,
+* because its fast ring costs most per microsecond. From the hold release on,
+* every block of the macro runs as it does after ready: ready only gates the
+* strobes, in the logic, which is off the macro's supply. tstop only ends a
+* run that never gets there: a first edge 30 us after enable and a 150 kHz
+* clock, the limits, still reach the ninth edge after ready before it.
 .param tstop = {code > 15 ? 64u : 110u}
 
 * Cap the step at 0.5 ns and keep the trtol of 1 that ngspice sets for

@@ -109,3 +109,12 @@ def test_divider_density_sums_every_divider_resistor():
     })
     density = jitter.divider_density(plot, ["xamp.x62.", "xamp.x169."])
     assert density == pytest.approx(np.full_like(FREQ, 5.0))
+
+
+def test_transient_deck_replaces_only_the_hold_flops(tmp_path):
+    deck = jitter.transient_deck(tmp_path, "header.spice", "cells.spice", 1.8)
+    assert "dfrbp_1" not in deck
+    for name in ("xamp ", "xpump ", "xcomp ", "xsbuf ", "ahold1 ", "ahold2 "):
+        assert f"\n{name}" in deck.lower()
+    assert deck.count(" edge_flop\n") == jitter.STOP_EDGE
+    assert "stop when v(done) > 0.5" in deck

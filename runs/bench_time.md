@@ -68,3 +68,58 @@ The fast oscillator alone at ff_hot, code 0, over 100 us showed the same limit o
 | fast, code 31 | 5 corners and 90 samples | about 23 s |
 
 The four top runs therefore need about 55 to 65 CPU minutes, as much as the shorter runs did before, and the code-31 run sets the wall time. The 35 slow runs need about 35 minutes instead of 45.
+
+## Second round: the 200 CPU-minute aim
+
+The clean-clone CI of commit e8623f0 took 333 CPU minutes. Its largest share was the jitter bench's 65 transients of the whole slow oscillator, each 70 us of gear steps at a 1 ns cap (about 100 s), then the 100 fast runs at a 50 ps cap and the top run at code 31. No row, corner or sample was cut. The runs below used `signoff sim` at a load average of 4 to 7, or the same decks run by ngspice directly under signoff's start-up file.
+
+### Jitter transient
+
+The 1 ns cap is there for the two dfrbp_1 hold flops, which lose their state across an sclk edge with coarser steps. In the jitter bench they only release hold on the second rising sclk edge, and the slow and top benches simulate them as transistors. The transient deck now replaces them by two XSPICE flops that do the same (reset by enable, hold low from the second rising sclk edge), with a 4 fF load on sclk for their clock pins, and keeps every other device of slow_osc. At tt, gear with a 1 ns cap over 70 us gave fs 205.028 kHz and slope 0.122233 V/us with either pair of flops, the same to the last printed digit.
+
+Steps with the XSPICE flops at tt, over 70 us, figures from rises 3 to 12 as the bench then took them:
+
+| Method, reltol, cap | Points | Analysis time | fs (kHz) | slope (V/us) |
+|---|---|---|---|---|
+| gear, 1e-4, 1 ns | 70,908 | 63.2 s | 205.028 | 0.1222330 |
+| gear, 1e-4, 2 ns | 36,076 | 30.1 s | 205.049 | 0.1222331 |
+| gear, 1e-4, 4 ns | 18,725 | 17.8 s | 205.049 | 0.1222331 |
+| gear, 1e-4, 6 ns | 12,957 | 15.1 s | 205.056 | 0.1222331 |
+| gear, 1e-4, 10 ns | 8,422 | 11.3 s | 205.083 | 0.1222334 |
+| gear, 1e-4, 20 ns | 4,409 | 7.3 s | 207.416 | 0.1225589 |
+| trapezoidal, 1e-3, 2 ns | 35,059 | 28.4 s | 205.163 | 0.1222346 |
+| trapezoidal, 1e-3, 4 ns | 17,558 | 15.9 s | 205.689 | 0.1225475 |
+| trapezoidal, 1e-3, 10 ns | 7,092 | 9.1 s | 205.900 | 0.1225474 |
+| gear, 1e-3, 10 ns | 7,179 | 8.2 s | 206.469 | 0.1225507 |
+
+The bench takes gear, reltol 1e-4 and a 5 ns cap. The same transient showed the period creeping from 4.842 to 4.883 us over the first seven periods after the hold release while the Cc/Rb coupling settles (4.8812, 4.8825 and 4.8832 us from the sixth on), so the bench now skips five periods instead of two and stops on the twelfth rising sclk edge, counted by XSPICE flops as in the slow bench. With the 5 ns cap against the same deck at 1 ns (`signoff sim signoff/davtrng.toml jitter --samples 0`):
+
+| Corner | sigma_ns, 1 ns | sigma_ns, 5 ns | fs_khz, 1 ns | fs_khz, 5 ns | Wall, 1 ns | Wall, 5 ns |
+|---|---|---|---|---|---|---|
+| tt | 71.062 | 71.052 | 204.79 | 204.83 | 80 s | 28 s |
+| ss_cold | 82.814 | 82.806 | 177.08 | 177.11 | 83 s | 30 s |
+| ff_hot | 57.503 | 57.497 | 231.40 | 231.44 | 65 s | 21 s |
+| ss_hot | 79.520 | 79.510 | 183.15 | 183.19 | 74 s | 23 s |
+| ff_cold | 58.356 | 58.355 | 228.73 | 228.74 | 52 s | 16 s |
+
+Both columns ran side by side with other runs; the slope agreed to five digits at every corner. The seeded-period run (`benches/jitter_pwl.py`) builds its long deck from the same flat oscillator with the XSPICE flops and the 5 ns cap: 100 periods at tt took 2 min 22 s.
+
+### Fast bench
+
+Every step of the fast bench sat at its 50 ps cap (14,176 points for 0.71 us at tt and code 31, 20 s; 59,505 points and 79 s at code 0). Against a reference of 20 ps steps with gear and reltol 1e-5:
+
+| Setting | ss_hot, code 0: duty, FCLK | ff_hot, code 31: duty, FCLK | CPU at tt, code 31 |
+|---|---|---|---|
+| reference: gear, reltol 1e-5, 20 ps | 49.999 %, 5.6064 MHz | 49.927 %, 41.840 MHz | not timed |
+| before: 50 ps cap, reltol 1e-3 | 50.030 %, 5.6359 MHz | 49.891 %, 41.864 MHz | 20 s |
+| 50 ps cap, reltol 1e-4 | 50.003 %, 5.6107 MHz | 49.931 %, 41.865 MHz | not timed |
+| 100 ps cap, reltol 1e-3 | 49.994 %, 5.6053 MHz | 49.867 %, 41.943 MHz | 13 s |
+| 200 ps cap, reltol 1e-3 | 49.998 %, 5.6055 MHz | 50.059 %, 41.780 MHz | 9 s |
+| 200 ps cap, reltol 1e-4 | 50.000 %, 5.6052 MHz | 49.930 %, 41.757 MHz | 12.6 s |
+| 200 ps cap, gear, reltol 1e-4 | 50.000 %, 5.6032 MHz | 49.937 %, 41.794 MHz | not timed |
+
+The bench takes the 200 ps cap with reltol 1e-4, which holds the duty within 0.003 points of the reference where the old setting was 0.03 to 0.04 points off, and the frequency within 0.2 %, where the old setting read 0.5 % high at code 0.
+
+### Top run at code 31
+
+The run at code 31 serves only the supply row at tt. It stopped one whole slow period after ready, on the sixth slow edge, at 35.8 us. Ready only gates the strobes in the logic, which is off the macro's supply, and from the hold release on the second edge every block of the macro runs as it does after ready. The run now stops on the third slow edge since enable (20.8 us at tt, 112,685 points, 16.4 min of wall time at a load of about 5), and the post script averages the supply current over the whole periods after the hold release, at every code: 0.08402 mA at tt and code 31, where the run over the period after ready gave 0.084.
