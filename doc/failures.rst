@@ -12,6 +12,9 @@ Ring tuning range far too wide
 Spurious FCLK pulses at ff_hot, code 0
    The duty cycle read 4.9 % because of 0.8 ns pulses on fclk. At ff and 125 C the TSPC dynamic nodes leaked away within the 20 to 40 ns clock phases of the slow ring. A weak keeper now holds q from qb, and the off devices that leak onto s1 and s2 (M2, M4, M5) use L = 0.5 um. Duty is back to 50.0 %.
 
+Fast bench reading FCLK 0.5 % high at code 0
+   The fast bench capped its step at 50 ps with ngspice's default reltol of 1e-3, and every step sat at the cap. Against 20 ps gear steps with reltol 1e-5, it read FCLK at ss_hot and code 0 as 5.636 MHz where the reference gave 5.606 MHz, and the duty 0.03 points high. The cap set the step count but not the accuracy, which the default reltol did. The bench now uses reltol 1e-4 with a 200 ps cap: 5.605 MHz and 50.000 % there, and 49.930 % against 49.927 % at ff_hot and code 31, in a quarter of the steps (runs/bench_time.md, commit 2d2a05a).
+
 Noise amplifier
 ---------------
 
