@@ -10,7 +10,8 @@ fast oscillator duty and frequency
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 
-* run long enough for 13 fclk periods at the slowest corner
+* tstop only ends a run that never reaches the stop below: 13 fclk periods
+* at 0.55 of the nominal frequency
 .param tstop = {20n + 13/(0.55*(8e6 + 0.85e6*code))}
 
 vdd vdd 0 {vdd}
@@ -43,7 +44,27 @@ xsample vss fclk vss vss vdd vdd sampled sky130_fd_sc_hd__dfxtp_1
 xclkbuf fclk vss vss vdd vdd fclk_logic sky130_fd_sc_hd__clkbuf_1
 clogic fclk_logic 0 20f
 
-.save v(fclk) v(vdd)
+* Count thirteen rising fclk edges, the last one measured, for the stop below
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model to_stop dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p input_load=1f)
+.model count_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+afclk [fclk vdd] [d_fclk d_high] to_logic
+acount1 d_high d_fclk NULL NULL rise1 NULL count_flop
+acount2 rise1 d_fclk NULL NULL rise2 NULL count_flop
+acount3 rise2 d_fclk NULL NULL rise3 NULL count_flop
+acount4 rise3 d_fclk NULL NULL rise4 NULL count_flop
+acount5 rise4 d_fclk NULL NULL rise5 NULL count_flop
+acount6 rise5 d_fclk NULL NULL rise6 NULL count_flop
+acount7 rise6 d_fclk NULL NULL rise7 NULL count_flop
+acount8 rise7 d_fclk NULL NULL rise8 NULL count_flop
+acount9 rise8 d_fclk NULL NULL rise9 NULL count_flop
+acount10 rise9 d_fclk NULL NULL rise10 NULL count_flop
+acount11 rise10 d_fclk NULL NULL rise11 NULL count_flop
+acount12 rise11 d_fclk NULL NULL rise12 NULL count_flop
+acount13 rise12 d_fclk NULL NULL rise13 NULL count_flop
+adone [rise13] [done] to_stop
+
+.save v(fclk) v(vdd) v(done)
 * Cap the step at 200 ps with reltol 1e-4. Against 20 ps steps with gear and
 * reltol 1e-5 this holds the duty within 0.01 points and the frequency within
 * 0.2 %; the 50 ps cap with the default reltol it replaces read the frequency
@@ -53,6 +74,12 @@ clogic fclk_logic 0 20f
 
 .control
 set num_threads=1
+
+* Keep the analog default trtol of 7, which ngspice lowers to 1 whenever
+* XSPICE devices are present
+set xtrtol=7
+
+stop when v(done) > 0.5
 run
 
 let threshold = v(vdd)[0]/2

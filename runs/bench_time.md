@@ -123,3 +123,21 @@ The bench takes the 200 ps cap with reltol 1e-4, which holds the duty within 0.0
 ### Top run at code 31
 
 The run at code 31 serves only the supply row at tt. It stopped one whole slow period after ready, on the sixth slow edge, at 35.8 us. Ready only gates the strobes in the logic, which is off the macro's supply, and from the hold release on the second edge every block of the macro runs as it does after ready. The run now stops on the third slow edge since enable (20.8 us at tt, 112,685 points, 16.4 min of wall time at a load of about 5), and the post script averages the supply current over the whole periods after the hold release, at every code: 0.08402 mA at tt and code 31, where the run over the period after ready gave 0.084.
+
+The fast bench also ran to a tstop set for 13 periods at 0.55 of the nominal frequency, nearly twice as long as needed at tt and ff_hot. It now stops on the thirteenth rising FCLK edge, counted by XSPICE flops with trtol kept at 7, as the slow bench does. The ten runs at the five corners and codes 0 and 31 took 110 s of CPU together at `-j 4` and gave the same duty and frequency as before to the printed digits, except 41.758 against 41.757 MHz at ff_hot and code 31 and 49.880 against 49.881 % at ff_cold and code 31.
+
+### Clean-clone CI of commit b42e2f8
+
+Before the fast bench's stop, the clean-clone `.ci/run` of commit b42e2f8 (shared/ beside it, an empty HOME, nothing else running) took 23 min 0 s and 168.4 CPU minutes (`/usr/bin/time -v`: 10,040 s user, 66 s system) and ended SIGNOFF PASS for noise_amp and SIGNOFF OPEN for davtrng. The sums of the run times in its run folders, with all eight cores busy:
+
+| Bench | Runs | Sum | Per run |
+|---|---|---|---|
+| top, code 0 | 3 | 48.8 min | 977 s |
+| top, code 31 | 1 | 16.4 min | 984 s |
+| slow | 35 | 55.7 min | 96 s |
+| jitter | 65 | 20.8 min | 19 s |
+| fast, code 31 | 95 | 23.5 min | 15 s |
+| fast, code 0 | 5 | 2.8 min | 33 s |
+| tia_loop, hyst_loop | 10 | 0.1 min | under 1 s |
+
+A run takes about a third longer with every core busy than beside a few others (the slow bench 96 s against 57 to 82 s). The transistor hold flops of the slow bench were tried once more with coarser steps at tt, ss_cold, ff_hot and ss_hot: gear with reltol 1e-4 and a 2 ns cap lost the hold at ff_hot with trtol 7 and kept it at all four corners with trtol 1 (51 to 62 s each with twelve runs side by side), and a 5 ns cap with trtol 1 lost it at tt. Since the loss comes and goes with the corner, four clean runs do not show that a setting holds over 35, and the slow bench keeps its 1 ns cap.
