@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The period that the logic counts integrates the noise current over two half periods of opposite sign, so for white noise its sigma is pi times the specification's estimate. A model fed with the estimate passes the calibrated ratio while the silicon ends at code 0 with a ratio near 5.
      - Serious
      - The jitter bench prints both the estimate and the period sigma from the same spectrum weighted by 4 sin^4(pi f / 2 fs) / (pi f)^2. The ring is ranged for the period figure (FCLK about 8 to 35 MHz at tt).
-     - ``tests/test_noise.py`` (white current into a capacitor: period sigma sqrt(S / 2 fs) / Ich, estimate 1/pi of it). The model rows use period_sigma_ns once the model is built. The seeded PWL transient over 2000 periods is listed as pending.
+     - ``tests/test_noise.py`` (white current into a capacitor: period sigma sqrt(S / 2 fs) / Ich, estimate 1/pi of it). The model rows use period_sigma_ns once the model is built. The seeded PWL transient on the extracted core over about 2000 periods (commit 2d2a05a) counts 241.3 ns against 238.7 ns at tt and 195.5 against 192.2 ns at ff_cold (see F4).
    * - R3
      - At ff_hot the OTA's gm/Ich, the amplifier bandwidth and the Cc/Rb high-pass all move against the jitter, and the estimate falls to 33 to 40 ns, 30 ns after extraction.
      - Serious
@@ -70,17 +70,17 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F3
      - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
      - Moderate
-     - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried let the TSPC divider or a kit flop lose its state. The top run now stops on the ninth slow edge after ready (the second at code 31) and uses KLU, and the slow run stops on its eighth edge. The jitter bench had to move to gear with a 1 ns cap (F4), which costs more than these cuts save.
-     - The README's run table. The clean-clone CI of commit e8623f0 took 51 min and 333 CPU minutes, over the aim, and stays open in ``signoff/pending`` (ci_time).
+     - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried in the top run let the TSPC divider or a kit flop lose its state. The top run stops on the ninth slow edge after ready and uses KLU, and the slow run stops on its eighth edge. A second round went to the benches whose settings could move without a flop in the way: the jitter transient replaces the two hold flops by XSPICE flops that release hold on the same edge (fs and slope unchanged to the last digit at 1 ns) and takes gear with a 5 ns cap (within 0.02 % of 1 ns at every corner), the fast bench a 200 ps cap with reltol 1e-4 (closer to a 20 ps reference than the 50 ps cap it replaces), and the supply run at code 31 stops one slow period after the hold release instead of after ready, and the fast bench stops on its thirteenth FCLK edge.
+     - The README's run table: the clean-clone CI of commit 883cf74 took 18 min 12 s and 134.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0.
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
-     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. Rerun on the present cells, the record explained the periods with a gain of 1.001 to 1.011, but an uncorrelated residual of 20 to 105 ns made the counted period 1.5 % (schematic, tt and ff_cold), 4.2 % (extracted, tt) and 14.8 % (extracted, ff_cold) above the spectrum. The residual came from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). The long run and the jitter bench's transient now use gear with a 1 ns cap and fail on a returning hold.
-     - Recorded runs ``signoff sim runs/pwl.toml pwl`` at tt and ff_cold. The rerun with the hold holding is open in ``signoff/pending`` (about two hours a corner).
+     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. The first rerun found the 4 % and more to come from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). The long run now builds the slow oscillator with the jitter bench's XSPICE hold flops under gear with a 5 ns cap. On the extracted core it counts 241.3 against 238.7 ns at tt (+1.1 %) and 195.5 against 192.2 ns at ff_cold (+1.7 %). The record alone gives the spectrum's figure within 0.1 %, so the excess is the circuit's: a gain of 1.010 and 1.014 on the record, because the ramp current varies by 12 to 15 % along each ramp with vint, and an uncorrelated residual of 11 to 12 ns. The counted periods carry no more lag-1 correlation than the record (0.018 and 0.029 against 0.019 and 0.028), so the Cc/Rb coupling carries no noise across periods, and comparator delay noise has no part in a transient.
+     - Recorded runs ``signoff sim runs/pwl.toml pwl --samples 0`` at tt and ff_cold (commit 2d2a05a) and ``runs/pwl_analysis.py`` on their folders, in the README's table of recorded runs. The model must take the counted period as 1.1 to 1.7 % above period_sigma_ns, or carry the measured gain.
    * - F5
      - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
      - Serious
-     - The hysteresis current is set by a loop that holds VREF across 14 segments of the comparator's own degeneration strip, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock spans 177 to 231 kHz over the five corners in the CI run of commit e8623f0 (with the drawn noise amplifier's wiring on vint) and 185 to 233 kHz at the six crossings on the schematic.
+     - The hysteresis current is set by a loop that holds VREF across 14 segments of the comparator's own degeneration strip, so the window is 0.9 V times 4/14 whatever the sheet resistance and temperature. The clock spans 177 to 231 kHz over the five corners in the CI runs of commits e8623f0 and 883cf74 (with the drawn noise amplifier's wiring on vint) and 185 to 233 kHz at the six crossings on the schematic.
      - Rows slow_frequency (five corners), slow_frequency_mismatch and slow_frequency_mismatch_3sigma (30 samples at ss_hot), and hysteresis_loop_peaking for the new loop's stability.
    * - F6
      - The jitter estimate was lowest at ff_cold (54.0 ns, 51.5 ns on the worst of 30 samples), 3 % above the stretch row's 50 ns before extraction.
@@ -96,4 +96,4 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
      - Serious
      - The README keeps a table of each bench's runs and CPU minutes. The model's block runs must share one ngspice process a corner.
-     - The README's table, which sums to about 255 CPU minutes before the model, the logic bench and the flow, so the fix is not yet reached. Open in ``signoff/pending`` (ci_time).
+     - The README's table: the CI of commit 883cf74 took 134.7 CPU minutes before the model, the logic bench and the flow, which leaves 65 of the 200. The model's share is to be measured when it is built.

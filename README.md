@@ -23,24 +23,24 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit e8623f0, with shared/ beside it and an empty HOME. That run ended SIGNOFF FAIL, because 6 of the 60 mismatch runs of the jitter bench at ss_cold stopped at 55 us with seven slow edges where eight are needed, so the row jitter_mismatch has no figure in it. Commit ea86a12 runs the jitter transient to 70 us, which reaches the eighth edge of the slowest of those samples at 56 us with room to spare. With it, `signoff sim signoff/davtrng.toml jitter --corner ss_cold --samples 30` gave 78.7 to 86.7 ns on all 30 samples (the row's limit is 35 ns), but the whole CI has not been repeated on that commit. signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 883cf74, with shared/ beside it, an empty HOME and nothing else running. It took 18 min 12 s and 134.7 CPU minutes and ended SIGNOFF OPEN: every row that has a bench was met, and only the rows of the model, the logic sign-off bench and the flow, which are not built, are open (`signoff/pending`). signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault), and both planted faults were caught.
 
-The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. Rows from the model, the logic sign-off bench and the flow are not built and stay open.
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. In the jitter bench's transient, which gives fs and the slope, the two hold flops are XSPICE flops that release hold on the same edge (runs/bench_time.md); the slow and top benches simulate them as transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.53 | ns | ff_hot | 57.53 | 82.191 | met on the schematic |
-| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.53 | ns | ff_hot | 57.53 | 82.191 | met on the schematic (stretch) |
+| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.497 | ns | ff_hot | 57.497 | 82.806 | met on the schematic |
+| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.497 | ns | ff_hot | 57.497 | 82.806 | met on the schematic (stretch) |
 | Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 177.1 | kHz | ss_cold | 177.1 | 231.25 | met on the schematic |
 | First slow-clock edge after enable, transistors | at most 30 | 13.182 | us | ss_cold | 9.3573 | 13.182 | met on the schematic |
 | Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 71.701 | deg | ff_cold | 71.701 | 74.528 | met |
-| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.861 | % | ff_cold code=31 | 49.861 | 50.04 | met on the schematic |
-| Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.775 | % | ff_hot code=31 sample 6 | 49.775 | 50.117 | met on the schematic |
-| Fast-clock frequency at the highest trim code, transistors | at most 125 | 41.864 | MHz | ff_hot code=31 | 23.25 | 41.864 | met on the schematic |
+| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.88 | % | ff_cold code=31 | 49.88 | 50.005 | met on the schematic |
+| Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.792 | % | ss_cold code=31 sample 6 | 49.792 | 50.126 | met on the schematic |
+| Fast-clock frequency at the highest trim code, transistors | at most 125 | 41.758 | MHz | ff_hot code=31 | 23.258 | 41.758 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic at tt, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08398 | mA | tt code=31 | 0.08398 | 0.08398 | met on the schematic |
+| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08402 | mA | tt code=31 | 0.08402 | 0.08402 | met on the schematic |
 | Jitter sigma over fast period after calibration, model | at least 2, at most 4 |  |  |  |  |  | not measured |
 | Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 |  |  |  |  |  | not measured |
 | Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 |  |  |  |  |  | not measured (stretch) |
@@ -50,13 +50,13 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
-| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 |  | ns |  |  |  | not measured |
+| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.67 | ns | ff_cold sample 11 | 55.67 | 87.118 | met on the schematic |
 | Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.65 | kHz | ss_hot sample 9 | 176.65 | 193.72 | met on the schematic |
 | Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.06 | kHz | ss_hot, 3sigma of 30 samples | 172.06 | 194.82 | met on the schematic |
 | Closed-loop peaking of the comparator's hysteresis current loop, vref to the resistor voltage, transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Slow edges scored after ready by the function rows, transistors and logic, bypass code 0 | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 71.2 ns at tt, 82.2 ns at ss_cold, 57.5 ns at ff_hot, 80.1 ns at ss_hot and 58.2 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3 and 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors; the logic's share waits for the flow.
+Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot and 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3 and 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors, averaged over the slow period after the hold release; the logic's share waits for the flow.
 
 ## Curves
 
@@ -106,7 +106,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.8 MHz at code 31 at tt (fast bench in the sign-off run of commit e8623f0). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.7 MHz at code 31 at tt (fast bench in the CI run of commit 883cf74). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
@@ -125,26 +125,28 @@ These runs are not part of CI, and their configurations are in `runs/`. The cros
 | Amplifier loop at the crossings | `signoff sim runs/crossings.toml tia_loop --samples 0` | phase margin 72.5 to 76.5 deg |
 | Jitter at the crossings | `signoff sim runs/crossings.toml jitter --samples 0` | estimate 58.2 to 81.4 ns, counted period 199 to 269 ns, loop bandwidth 876 to 1453 kHz |
 | Fast oscillator at the crossings | `signoff sim runs/crossings.toml fast --at code=0,31 --samples 0` | duty 49.88 to 50.01 %, FCLK 4.55 MHz (code 0, ff_hot_high_rc) to 43.2 MHz (code 31, ss_hot_low_rc) |
-| Counted period against the spectrum, schematic | `signoff sim runs/pwl.toml pwl --schematic --samples 0` | 244.7 against 241.0 ns at tt and 194.6 against 191.8 ns at ff_cold over 2000 periods |
-| Counted period against the spectrum, extracted core | `signoff sim runs/pwl.toml pwl --samples 0` (commit 9c109f1) | 243.8 against 233.9 ns at tt and 217.5 against 189.5 ns at ff_cold |
+| Counted period against the spectrum, extracted core | `signoff sim runs/pwl.toml pwl --samples 0` (commit 2d2a05a, gear with a 5 ns cap and the jitter bench's XSPICE hold flops) | 241.3 against 238.7 ns (+1.1 %) at tt over 1994 periods and 195.5 against 192.2 ns (+1.7 %) at ff_cold over 1996 |
+| Where the counted period departs from the record | `python3 runs/pwl_analysis.py` on the folders of the run above | gain to the noise record 1.010 (tt) and 1.014 (ff_cold), uncorrelated residual 12.0 and 10.9 ns, lag-1 correlation of the counted periods 0.018 and 0.029 against 0.019 and 0.028 from the record alone; the ramp slope falls by 12 % along each up ramp and rises by 15 % along each down ramp |
 | Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` (commit 591c4a2) | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
 
-The jitter transients at the crossings and all four counted-period runs still used trapezoidal steps, under which the hold flops can lose their state (doc/failures.rst). The crossing figures of fs and slope therefore carry an error of a few percent, and the counted-period runs are not a valid comparison. The counted-period check must be repeated with the present settings, which take about two hours a corner, and it is listed in `signoff/pending`. The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
+The jitter transients at the crossings still used trapezoidal steps, under which the transistor hold flops can lose their state (doc/failures.rst), so the crossing figures of fs and slope carry an error of a few percent. The earlier counted-period runs (commits 383deeb and 9c109f1) had the same fault and are replaced by the run above. There the noise record integrated over each period's own ramps gives 238.6 and 192.4 ns, within 0.1 % of the spectrum's period_sigma_ns, so the seed's sampling spread is not what separates them. The counted period follows the record with a gain of 1.010 to 1.014, because the ramp current varies by 12 to 15 % along each ramp with vint (the output conductance of the pump and the OTA on Cint), so a charge left on Cint turns into time with a weight that the constant-slope spectrum leaves out. The residual, 11 to 12 ns, adds 0.1 % in quadrature and is uncorrelated from one period to the next, and the counted periods carry no more lag-1 correlation than the record itself, so the Cc/Rb coupling carries no noise across periods. A transient holds no device noise, so comparator delay noise cannot enter this comparison. The model that draws its period noise from period_sigma_ns therefore reads the counted period 1.1 to 1.7 % low. The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
 
 ## Run times
 
-Every run is one ngspice thread. The table gives each bench's runs in `signoff run signoff/davtrng.toml` and the CPU time of one run, measured alone or beside a few other runs (runs/bench_time.md has the top and slow benches in detail). The longest single run is top at tt and code 31, which must reach one whole slow period after ready with the 33.8 MHz ring and a 0.5 ns step cap.
+Every run is one ngspice thread. The table gives each bench's runs in `signoff run signoff/davtrng.toml` and their CPU time (runs/bench_time.md has the studies behind each setting). The longest single runs are the top runs, which must reach nine slow edges after ready (one period after the hold release at code 31) with a 0.5 ns step cap.
 
 | Bench | Runs in CI | CPU per run | CPU minutes |
 |---|---|---|---|
-| top, code 0 (tt, ss_cold, ff_hot) | 3 | 9 to 13 min | about 35 |
-| top, code 31 (tt) | 1 | 21 to 27 min | about 25 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold) | 65 | about 100 s | about 110 |
-| slow (5 corners, 30 samples at ss_hot) | 35 | 57 to 82 s | about 40 |
-| fast (5 corners at codes 0 and 31, 30 samples at code 31 at three corners) | 100 | 23 s at code 31, 70 to 100 s at code 0 | about 43 |
-| tia_loop, hyst_loop, the planted fault and signoff/noise_amp.toml | about 25 | seconds | about 3 |
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 825 s | 41.2 |
+| top, code 31 (tt), to one period after the hold release | 1 | 829 s | 13.8 |
+| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 82 s | 47.6 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), gear with a 5 ns cap and XSPICE hold flops | 65 | 17 s | 18.0 |
+| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 8 s | 12.1 |
+| fast, code 0 (5 corners) | 5 | 16 s | 1.4 |
+| tia_loop, hyst_loop | 10 | under 1 s | 0.1 |
+| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, the Miller fault's five reruns, pytest and the logic testbench | | | about 0.6 |
 
-The sum is about 255 CPU minutes. The clean-clone `.ci/run` of commit e8623f0 took 51 min 24 s on 8 cores and 332.6 CPU minutes, with up to six other simulations running beside it for most of its length, and its top run at tt and code 31 took about 45 minutes of wall time. Both figures are over the aim of 30 minutes and 200 CPU minutes, before the model, the logic bench and the flow are added, and the item stays open in `signoff/pending`. The jitter bench's mismatch runs are now the largest share, because its transient needs gear with a 1 ns cap to keep the hold flops from losing their state (doc/failures.rst).
+The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 883cf74, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 18 min 12 s of wall time and 134.7 CPU minutes (`/usr/bin/time -v`: 8,029 s user and 54 s system), within the aim of 30 minutes and 200 CPU minutes, so a 2-core machine needs about 70 minutes. That leaves 65 CPU minutes for the model, the logic bench, the flow and their faults. The CI of commit b42e2f8, before the fast bench stopped on its thirteenth edge, took 23 min 0 s and 168.4 CPU minutes (runs/bench_time.md).
 
 ## Open items
 
