@@ -25,7 +25,16 @@ MIN_PERIODS = 5
 # The transient stops on this rising sclk edge: five periods skipped, then six
 # periods and at least ten ramps measured
 STOP_EDGE = SKIP_PERIODS + MIN_PERIODS + 2
+# Gear with reltol 1e-4 and a 5 ns cap. The charge tolerance of 1e-16 C lets
+# the truncation error see the internal nodes of the two dfrbp_1 hold flops,
+# whose charge lies below ngspice's default chgtol of 1e-14 C: without it they
+# lost their state across an sclk edge at any cap above 1 ns (runs/bench_time.md).
 TRAN_CAP = 5e-9
+STEP_OPTIONS = (
+    "* gear, reltol 1e-4, a charge tolerance that sees the hold flops' internal",
+    "* nodes, and the cap TRAN_CAP of benches/jitter.py (runs/bench_time.md)",
+    ".options method=gear reltol=1e-4 chgtol=1e-16",
+)
 # Only a run that never reaches STOP_EDGE runs this long: a first edge 30 us
 # after the enable at 1 us and a 150 kHz clock, the limits, reach it by 105 us
 TRAN_STOP = 110e-6
@@ -89,50 +98,14 @@ def slow_osc_body():
     return body
 
 
-def ideal_hold_body(vdd):
-    """The slow oscillator with its two hold flops replaced by XSPICE flops.
-
-    The transistor flops (two dfrbp_1) need gear steps capped at 1 ns, or
-    they lose their state across an sclk edge; the slow and top benches
-    simulate them so. Here they only release hold on the second rising sclk
-    edge, and ideal flops do that at any step, so the transient can take
-    steps of up to TRAN_CAP on the ramps.
-    """
-    body = slow_osc_body()
-    flops = [line for line in body if line.lower().startswith("xhold")]
-    if len(flops) != 2 or not all("dfrbp_1" in line.lower() for line in flops):
-        raise BenchError("slow_osc.spice no longer holds the two dfrbp_1 hold flops xhold1 and xhold2")
-    lines = [line for line in body if not line.lower().startswith("xhold")]
-    lines += [
-        "* hold: low from the second rising sclk edge after enable, as xhold1 and xhold2",
-        f".model hold_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
-        f".model hold_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} "
-        "t_rise=100p t_fall=100p input_load=1f)",
-        ".model hold_flop d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=100p fall_delay=100p)",
-        ".model hold_inv d_inverter(rise_delay=1p fall_delay=1p)",
-        "ahold_in [sclk enable] [d_sclk d_enable] hold_in",
-        "ahold_rst d_enable d_reset hold_inv",
-        "ahold1 d_enable d_sclk NULL d_reset d_first NULL hold_flop",
-        "ahold2 d_first d_sclk NULL d_reset NULL d_hold hold_flop",
-        "ahold_out [d_hold] [hold] hold_out",
-        "* clock pins of the two flops",
-        "chold_clk sclk vss 4f",
-    ]
-    return lines
-
-
 def transient_deck(work, header, netlist, vdd):
     lines = common_lines("jitter transient: whole slow oscillator from enable", header, netlist, vdd)
     counter = [f"aedge{k} {'d_high' if k == 1 else f'd_edge{k - 1}'} d_count_clk NULL NULL d_edge{k} NULL edge_flop"
                for k in range(1, STOP_EDGE + 1)]
     lines += [
         f"Venable enable 0 pwl(0 0 1u 0 1.005u {vdd})",
-        "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc_ideal_hold",
+        "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
         "Csclk sclk 0 10f",
-        "",
-        ".subckt slow_osc_ideal_hold vdd vss vref enable ib_amp ib_pump ib_comp sclk",
-        *ideal_hold_body(vdd),
-        ".ends",
         "",
         f"* Count {STOP_EDGE} rising sclk edges for the stop below: the hold release on",
         "* the second, the settling after it, then the periods and ramps that are measured",
@@ -143,9 +116,7 @@ def transient_deck(work, header, netlist, vdd):
         *counter,
         f"aedge_done [d_edge{STOP_EDGE}] [done] edge_out",
         "",
-        f"* Gear with reltol 1e-4 and a {TRAN_CAP * 1e9:g} ns cap: at tt it moved fs by 0.01 % and",
-        "* the slope by less than 1e-5 against 1 ns steps (runs/bench_time.md).",
-        ".options method=gear reltol=1e-4",
+        *STEP_OPTIONS,
         "",
         ".control",
         "set num_threads=1",
