@@ -75,6 +75,8 @@ The clean-clone CI of commit e8623f0 took 333 CPU minutes. Its largest share was
 
 ### Jitter transient
 
+This subsection describes commits 2d2a05a to 883cf74. The XSPICE hold flops below were taken out again in commit 0614489, because they put an ideal source between the comparator and the noise amplifier, which the specification does not allow in the IP; see "Transistor hold flops with a charge tolerance" below.
+
 The 1 ns cap is there for the two dfrbp_1 hold flops, which lose their state across an sclk edge with coarser steps. In the jitter bench they only release hold on the second rising sclk edge, and the slow and top benches simulate them as transistors. The transient deck now replaces them by two XSPICE flops that do the same (reset by enable, hold low from the second rising sclk edge), with a 4 fF load on sclk for their clock pins, and keeps every other device of slow_osc. At tt, gear with a 1 ns cap over 70 us gave fs 205.028 kHz and slope 0.122233 V/us with either pair of flops, the same to the last printed digit.
 
 Steps with the XSPICE flops at tt, over 70 us, figures from rises 3 to 12 as the bench then took them:
@@ -141,3 +143,19 @@ Before the fast bench's stop, the clean-clone `.ci/run` of commit b42e2f8 (share
 | tia_loop, hyst_loop | 10 | 0.1 min | under 1 s |
 
 A run takes about a third longer with every core busy than beside a few others (the slow bench 96 s against 57 to 82 s). The transistor hold flops of the slow bench were tried once more with coarser steps at tt, ss_cold, ff_hot and ss_hot: gear with reltol 1e-4 and a 2 ns cap lost the hold at ff_hot with trtol 7 and kept it at all four corners with trtol 1 (51 to 62 s each with twelve runs side by side), and a 5 ns cap with trtol 1 lost it at tt. Since the loss comes and goes with the corner, four clean runs do not show that a setting holds over 35, and the slow bench keeps its 1 ns cap.
+
+### Transistor hold flops with a charge tolerance
+
+The XSPICE flops of the jitter transient stood between the IP's comparator and its noise amplifier as ideal parts, which the specification rules out, so commit 0614489 puts the two dfrbp_1 flops back and looks for why they need 1 ns steps. Their internal latch nodes hold a few femtocoulombs, below ngspice's default charge tolerance chgtol of 1e-14 C, so the truncation error never took them into account and a coarse step could carry a latch across its trip point. With chgtol at 1e-16 C, gear, reltol 1e-4 and a 5 ns cap, the slow bench's deck (transistor flops, the hold check that fails on a missed or returning hold) gave:
+
+| Corner | trtol 7 (the bench's) | trtol 1 | chgtol 1e-17, trtol 7 | 1 ns cap, default chgtol (CI of 883cf74) |
+|---|---|---|---|---|
+| tt | 205.206 kHz, 11.0365 us | 205.193 kHz | 205.204 kHz | 205.237 kHz, 11.0365 us |
+| ss_cold | 177.098 kHz, 13.1841 us | 177.088 kHz | 177.097 kHz | 177.101 kHz, 13.1822 us |
+| ff_hot | 231.226 kHz, 9.35729 us | 231.205 kHz | 231.220 kHz | 231.245 kHz, 9.35729 us |
+| ss_hot | 183.324 kHz, 11.8028 us | 183.309 kHz | 183.319 kHz | 183.341 kHz, 11.8027 us |
+| ff_cold | 229.236 kHz, 10.2828 us | 229.225 kHz | 229.232 kHz | 229.221 kHz, 10.2807 us |
+
+Every one of the 15 runs kept the hold, and they took 30 to 45 s each with fifteen runs side by side. The slow bench and the jitter transient now use gear, reltol 1e-4, chgtol 1e-16 and a 5 ns cap, and both still fail a run whose hold is missed or returns, so each CI run checks the setting again on its own corner or sample. The jitter bench at the five corners with the transistor flops (`signoff sim signoff/davtrng.toml jitter --samples 0`, commit 0614489) gave 71.069, 82.814, 57.507, 79.526 and 58.354 ns, within 0.01 % of the XSPICE-flop runs at 1 ns above. The seeded-period run builds its long deck from the same transistor flops and settings.
+
+The same charge tolerance did not help the top run. With chgtol 1e-16, trapezoidal steps and a 1 ns cap, the run at ff_hot and code 0 took 1,341 s of CPU with nine runs on eight cores, against 825 s per code-0 run at the 0.5 ns cap in the CI of commit 883cf74, because the truncation error now also resolves the ring's and the TSPC divider's internal nodes. The gear variants at tt, ss_cold, ff_hot and tt code 31 were stopped unfinished after 27 minutes. The top run keeps its 0.5 ns cap and the default chgtol.
