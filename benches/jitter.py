@@ -25,15 +25,15 @@ MIN_PERIODS = 5
 # The transient stops on this rising sclk edge: five periods skipped, then six
 # periods and at least ten ramps measured
 STOP_EDGE = SKIP_PERIODS + MIN_PERIODS + 2
-# Gear with reltol 1e-4 and a 5 ns cap. The charge tolerance of 1e-16 C lets
-# the truncation error see the internal nodes of the two dfrbp_1 hold flops,
-# whose charge lies below ngspice's default chgtol of 1e-14 C: without it they
-# lost their state across an sclk edge at any cap above 1 ns (runs/bench_time.md).
-TRAN_CAP = 5e-9
+# Gear with reltol 1e-4 and a 1 ns cap, as in the slow bench: with coarser
+# steps the two dfrbp_1 hold flops lose their state across an sclk edge. A
+# 5 ns cap with chgtol 1e-16 lost them in 9 of 60 mismatch samples at ff_cold
+# in the CI of commit 95d0673 (runs/bench_time.md).
+TRAN_CAP = 1e-9
 STEP_OPTIONS = (
-    "* gear, reltol 1e-4, a charge tolerance that sees the hold flops' internal",
-    "* nodes, and the cap TRAN_CAP of benches/jitter.py (runs/bench_time.md)",
-    ".options method=gear reltol=1e-4 chgtol=1e-16",
+    "* gear, reltol 1e-4 and the cap TRAN_CAP of benches/jitter.py; the hold",
+    "* flops lose their state with coarser steps (runs/bench_time.md)",
+    ".options method=gear reltol=1e-4",
 )
 # Only a run that never reaches STOP_EDGE runs this long: a first edge 30 us
 # after the enable at 1 us and a 150 kHz clock, the limits, reach it by 105 us

@@ -114,6 +114,5 @@ def test_divider_density_sums_every_divider_resistor():
 def test_transient_deck_runs_the_whole_slow_oscillator(tmp_path):
     deck = jitter.transient_deck(tmp_path, "header.spice", "cells.spice", 1.8)
     assert "\nXslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc\n" in deck
-    assert "chgtol=1e-16" in deck
     assert deck.count(" edge_flop\n") == jitter.STOP_EDGE
     assert "stop when v(done) > 0.5" in deck
