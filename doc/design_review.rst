@@ -70,13 +70,13 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - F3
      - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
      - Moderate
-     - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried in the top run let the TSPC divider or a kit flop lose its state. The top run stops on the ninth slow edge after ready and uses KLU, and the slow run stops on its eighth edge. A second round went to the benches whose settings could move without a flop in the way: the jitter transient replaces the two hold flops by XSPICE flops that release hold on the same edge (fs and slope unchanged to the last digit at 1 ns) and takes gear with a 5 ns cap (within 0.02 % of 1 ns at every corner), the fast bench a 200 ps cap with reltol 1e-4 (closer to a 20 ps reference than the 50 ps cap it replaces), and the supply run at code 31 stops one slow period after the hold release instead of after ready, and the fast bench stops on its thirteenth FCLK edge.
+     - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried in the top run let the TSPC divider or a kit flop lose its state. The top run stops on the ninth slow edge after ready and uses KLU, and the slow run stops on its eighth edge. A second round cut what needed no coarser step near a flop: the jitter transient stops on its twelfth slow edge, the fast bench a 200 ps cap with reltol 1e-4 (closer to a 20 ps reference than the 50 ps cap it replaces), and the supply run at code 31 stops one slow period after the hold release instead of after ready, and the fast bench stops on its thirteenth FCLK edge. Three attempts to lift the jitter and slow transients' 1 ns cap are recorded in runs/bench_time.md: ideal XSPICE hold flops (exact, but not allowed in the IP, removed), a 2 ns cap, and a 5 ns cap with chgtol 1e-16, both of which lost the hold flops' state.
      - The README's run table: the clean-clone CI of commit 883cf74 took 18 min 12 s and 134.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0.
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
-     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. The first rerun found the 4 % and more to come from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). The long run now builds the slow oscillator with the jitter bench's XSPICE hold flops under gear with a 5 ns cap. On the extracted core it counts 241.3 against 238.7 ns at tt (+1.1 %) and 195.5 against 192.2 ns at ff_cold (+1.7 %). The record alone gives the spectrum's figure within 0.1 %, so the excess is the circuit's: a gain of 1.010 and 1.014 on the record, because the ramp current varies by 12 to 15 % along each ramp with vint, and an uncorrelated residual of 11 to 12 ns. The counted periods carry no more lag-1 correlation than the record (0.018 and 0.029 against 0.019 and 0.028), so the Cc/Rb coupling carries no noise across periods, and comparator delay noise has no part in a transient.
-     - Recorded runs ``signoff sim runs/pwl.toml pwl --samples 0`` at tt and ff_cold (commit 2d2a05a) and ``runs/pwl_analysis.py`` on their folders, in the README's table of recorded runs. The model must take the counted period as 1.1 to 1.7 % above period_sigma_ns, or carry the measured gain.
+     - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. The first rerun found the 4 % and more to come from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). A long run with ideal XSPICE hold flops under gear with a 5 ns cap (commit 2d2a05a) counts, on the extracted core, 241.3 against 238.7 ns at tt (+1.1 %) and 195.5 against 192.2 ns at ff_cold (+1.7 %). The record alone gives the spectrum's figure within 0.1 %, so the excess is the circuit's: a gain of 1.010 and 1.014 on the record, because the ramp current varies by 12 to 15 % along each ramp with vint, and an uncorrelated residual of 11 to 12 ns. The counted periods carry no more lag-1 correlation than the record (0.018 and 0.029 against 0.019 and 0.028), so the Cc/Rb coupling carries no noise across periods, and comparator delay noise has no part in a transient.
+     - Recorded runs ``signoff sim runs/pwl.toml pwl --samples 0`` at tt and ff_cold (commit 2d2a05a) and ``runs/pwl_analysis.py`` on their folders, in the README's table of recorded runs. Ideal flops are not allowed in the IP, so the run was repeated with the transistor flops (commit 0614489): the same 241.4 against 238.7 ns at tt, but at ff_cold the flops lost their state under that run's 5 ns cap, and the run at the 1 ns cap they need is open in ``signoff/pending`` (pwl_ff_cold). The model must take the counted period as 1.1 to 1.7 % above period_sigma_ns, or carry the measured gain.
    * - F5
      - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
      - Serious

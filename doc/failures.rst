@@ -55,7 +55,7 @@ Hysteresis current loop peaking by 6 to 16 dB
    The first loop had a 1 uA OTA tail and a 0.5 pF Miller capacitor with a 65 kOhm nulling resistor. The output PMOS and its copy, 8 x 8 um each for matching, put about 1 pF on the OTA output, so the second pole sat near 3 MHz, below the 4.6 MHz crossing, and the closed loop peaked by 6.3 dB at ss_cold and 16.1 dB at ff_hot. The tail is now 0.25 uA and the Miller capacitor 1 pF without a nulling resistor, which puts the crossing near 0.6 to 1.1 MHz. The closed loop shows no peaking at any of the five corners.
 
 Hold flops losing state in the jitter and seeded-period transients
-   The jitter bench's transient and the seeded-period run used ngspice's default trapezoidal steps, under which the two dfrbp_1 hold flops lost their state across sclk edges, as they had in the slow bench. The OTA was then cut off from vint for whole periods, and the noiseless periods at ff_cold on the extracted core wandered from 4.18 to 4.59 us with hold rising again seven times in 90 us (the jitter bench's transient deck rerun under signoff's ngspice start-up file). This inflated the seeded-period runs by 1.5 % to 15 % over the spectrum and moved the bench's fs and slope. Both decks now use the slow bench's gear, reltol of 1e-4 and 1 ns cap, which gives steady 4.3725 us periods there, and both fail when hold rises after its release. The cause of the need for small steps was found later: the flops' internal latch nodes hold less charge than ngspice's default charge tolerance of 1e-14 C, so the truncation error ignored them and a coarse step could carry a latch across its trip point. With chgtol at 1e-16 C the slow bench, the jitter transient and the seeded-period run keep the transistor flops at a 5 ns cap (runs/bench_time.md, commit 0614489). Commits 2d2a05a to 883cf74 had replaced the flops by ideal XSPICE flops in the jitter and seeded-period decks, an ideal part between the comparator and the noise amplifier that the specification does not allow; commit 0614489 removed them.
+   The jitter bench's transient and the seeded-period run used ngspice's default trapezoidal steps, under which the two dfrbp_1 hold flops lost their state across sclk edges, as they had in the slow bench. The OTA was then cut off from vint for whole periods, and the noiseless periods at ff_cold on the extracted core wandered from 4.18 to 4.59 us with hold rising again seven times in 90 us (the jitter bench's transient deck rerun under signoff's ngspice start-up file). This inflated the seeded-period runs by 1.5 % to 15 % over the spectrum and moved the bench's fs and slope. Both decks now use the slow bench's gear, reltol of 1e-4 and 1 ns cap, which gives steady 4.3725 us periods there, and both fail when hold rises after its release. Commits 2d2a05a to 883cf74 replaced the flops by ideal XSPICE flops in the jitter and seeded-period decks, an ideal part between the comparator and the noise amplifier that the specification does not allow, and commit 0614489 removed them. It put the transistor flops back with ngspice's charge tolerance lowered to 1e-16 C and a 5 ns cap, on the reading that the latch nodes hold less charge than the default chgtol of 1e-14 C and so escape the truncation error. That held at the five corners, but in the CI of commit 95d0673 the hold returned in 9 of the 60 jitter mismatch samples at ff_cold, and in the seeded-period run at ff_cold from 64.7 us on. Commit 5f4db2b returned both decks and the slow bench to gear with a 1 ns cap and the default chgtol.
 
 Whole circuit
 -------------

@@ -159,3 +159,9 @@ The XSPICE flops of the jitter transient stood between the IP's comparator and i
 Every one of the 15 runs kept the hold, and they took 30 to 45 s each with fifteen runs side by side. The slow bench and the jitter transient now use gear, reltol 1e-4, chgtol 1e-16 and a 5 ns cap, and both still fail a run whose hold is missed or returns, so each CI run checks the setting again on its own corner or sample. The jitter bench at the five corners with the transistor flops (`signoff sim signoff/davtrng.toml jitter --samples 0`, commit 0614489) gave 71.069, 82.814, 57.507, 79.526 and 58.354 ns, within 0.01 % of the XSPICE-flop runs at 1 ns above. The seeded-period run builds its long deck from the same transistor flops and settings.
 
 The same charge tolerance did not help the top run. With chgtol 1e-16, trapezoidal steps and a 1 ns cap, the run at ff_hot and code 0 took 1,341 s of CPU with nine runs on eight cores, against 825 s per code-0 run at the 0.5 ns cap in the CI of commit 883cf74, because the truncation error now also resolves the ring's and the TSPC divider's internal nodes. The gear variants at tt, ss_cold, ff_hot and tt code 31 were stopped unfinished after 27 minutes. The top run keeps its 0.5 ns cap and the default chgtol.
+
+### The charge tolerance under mismatch
+
+The clean-clone CI of commit 95d0673 (slow bench and jitter transient at gear, chgtol 1e-16 and a 5 ns cap, with two seeded-period runs beside it for its first 20 minutes) took 25 min 3 s and 9,291 s of user CPU and ended SIGNOFF FAIL: in 9 of the 60 jitter mismatch samples at ff_cold the hold rose again after its release (sample 4 first at 24.76 us), so the flops still lost their state. The seeded-period run at ff_cold on the same commit lost them from 64.73 us on (84 returns), while the run at tt kept them over 1993 periods and counted 241.37 against 238.71 ns (+1.1 %), gain 1.0099 and residual 12.0 ns, as with the XSPICE flops. The charge tolerance is therefore not the whole cause, and commit 5f4db2b returned the slow bench, the jitter transient and the seeded-period run to gear with a 1 ns cap and the default chgtol. The jitter transient keeps its stop on the twelfth rising sclk edge and the five skipped periods.
+
+Three attempts at the 1 ns cap of the slow oscillator's transients are now recorded: XSPICE hold flops (exact, but an ideal part in the IP), a 2 ns cap (lost the hold at ff_hot with trtol 7), and chgtol 1e-16 with a 5 ns cap (lost it under mismatch at ff_cold). The CPU time that the 1 ns cap costs stays open in `signoff/pending` (ci_time).
