@@ -25,7 +25,7 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 883cf74, with shared/ beside it, an empty HOME and nothing else running. It took 18 min 12 s and 134.7 CPU minutes and ended SIGNOFF OPEN: every row that has a bench was met, and only the rows of the model, the logic sign-off bench and the flow, which are not built, are open (`signoff/pending`). signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault), and both planted faults were caught.
 
-The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. In the jitter bench's transient, which gives fs and the slope, the two hold flops are XSPICE flops that release hold on the same edge (runs/bench_time.md); the slow and top benches simulate them as transistors.
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. In that run the jitter bench's transient, which gives fs and the slope, had ideal XSPICE hold flops, which commit 0614489 removed because the specification allows no ideal part in the IP; with the transistor flops at a 1 ns cap the five corners give the same estimates within 0.01 % (runs/bench_time.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
