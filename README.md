@@ -141,13 +141,13 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 | top, code 0 (tt, ss_cold, ff_hot) | 3 | 825 s | 41.2 |
 | top, code 31 (tt), to one period after the hold release | 1 | 829 s | 13.8 |
 | slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 82 s | 47.6 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold), gear with a 5 ns cap and XSPICE hold flops | 65 | 17 s | 18.0 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), ideal XSPICE hold flops at a 5 ns cap in this run; since commit 5f4db2b transistor flops at a 1 ns cap, about 100 s a run beside other runs and about 110 CPU minutes in all | 65 | 17 s | 18.0 |
 | fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 8 s | 12.1 |
 | fast, code 0 (5 corners) | 5 | 16 s | 1.4 |
 | tia_loop, hyst_loop | 10 | under 1 s | 0.1 |
 | the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, the Miller fault's five reruns, pytest and the logic testbench | | | about 0.6 |
 
-The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 883cf74, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 18 min 12 s of wall time and 134.7 CPU minutes (`/usr/bin/time -v`: 8,029 s user and 54 s system), within the aim of 30 minutes and 200 CPU minutes, so a 2-core machine needs about 70 minutes. That leaves 65 CPU minutes for the model, the logic bench, the flow and their faults. The CI of commit b42e2f8, before the fast bench stopped on its thirteenth edge, took 23 min 0 s and 168.4 CPU minutes (runs/bench_time.md).
+The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 883cf74, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 18 min 12 s of wall time and 134.7 CPU minutes (`/usr/bin/time -v`: 8,029 s user and 54 s system), but its jitter transient had ideal hold flops, which the specification does not allow. With the transistor flops at the 1 ns cap that they need (commit 5f4db2b), and with the slow bench back at 1 ns as in this run, the sum comes to about 245 CPU minutes: over the aim of 200, before the model, the logic bench and the flow. The item stays open in `signoff/pending` (ci_time). The clean-clone CI of commit 5f4db2b was started but had not finished when this was written. The CI of commit b42e2f8, before the fast bench stopped on its thirteenth edge, took 23 min 0 s and 168.4 CPU minutes (runs/bench_time.md).
 
 ## Open items
 
