@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
      - Moderate
      - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried in the top run let the TSPC divider or a kit flop lose its state. The top run stops on the ninth slow edge after ready and uses KLU, and the slow run stops on its eighth edge. A second round cut what needed no coarser step near a flop: the jitter transient stops on its twelfth slow edge, the fast bench a 200 ps cap with reltol 1e-4 (closer to a 20 ps reference than the 50 ps cap it replaces), and the supply run at code 31 stops one slow period after the hold release instead of after ready, and the fast bench stops on its thirteenth FCLK edge. Three attempts to lift the jitter and slow transients' 1 ns cap are recorded in runs/bench_time.md: ideal XSPICE hold flops (exact, but not allowed in the IP, removed), a 2 ns cap, and a 5 ns cap with chgtol 1e-16, both of which lost the hold flops' state.
-     - The README's run table: the clean-clone CI of commit 883cf74 took 18 min 12 s and 134.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0.
+     - The README's run table: the clean-clone CI of commit 5f4db2b took 37 min 16 s and 289.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0. The rest of the aim is open in ``signoff/pending`` (ci_time).
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
@@ -96,4 +96,4 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
      - Serious
      - The README keeps a table of each bench's runs and CPU minutes. The model's block runs must share one ngspice process a corner.
-     - The README's table: the CI of commit 883cf74 took 134.7 CPU minutes before the model, the logic bench and the flow, which leaves 65 of the 200. The model's share is to be measured when it is built.
+     - The README's table: the CI of commit 5f4db2b took 289.7 CPU minutes before the model, the logic bench and the flow, over the 200; open in ``signoff/pending`` (ci_time).

@@ -23,14 +23,14 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 883cf74, with shared/ beside it, an empty HOME and nothing else running. It took 18 min 12 s and 134.7 CPU minutes and ended SIGNOFF OPEN: every row that has a bench was met, and only the rows of the model, the logic sign-off bench and the flow, which are not built, are open (`signoff/pending`). signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault), and both planted faults were caught.
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 5f4db2b, with shared/ beside it, an empty HOME and no other run of this project beside it. It took 37 min 16 s and 289.7 CPU minutes and ended SIGNOFF OPEN: every row that has a bench was met, and only the rows of the model, the logic sign-off bench and the flow, which are not built, are open (`signoff/pending`). signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
-The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics. In that run the jitter bench's transient, which gives fs and the slope, had ideal XSPICE hold flops, which commit 0614489 removed because the specification allows no ideal part in the IP; with the transistor flops at a 1 ns cap the five corners give the same estimates within 0.01 % (runs/bench_time.md).
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.497 | ns | ff_hot | 57.497 | 82.806 | met on the schematic |
-| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.497 | ns | ff_hot | 57.497 | 82.806 | met on the schematic (stretch) |
+| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.503 | ns | ff_hot | 57.503 | 82.814 | met on the schematic |
+| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.503 | ns | ff_hot | 57.503 | 82.814 | met on the schematic (stretch) |
 | Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 177.1 | kHz | ss_cold | 177.1 | 231.25 | met on the schematic |
 | First slow-clock edge after enable, transistors | at most 30 | 13.182 | us | ss_cold | 9.3573 | 13.182 | met on the schematic |
 | Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 71.701 | deg | ff_cold | 71.701 | 74.528 | met |
@@ -50,13 +50,13 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
-| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.67 | ns | ff_cold sample 11 | 55.67 | 87.118 | met on the schematic |
+| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.674 | ns | ff_cold sample 11 | 55.674 | 87.123 | met on the schematic |
 | Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.65 | kHz | ss_hot sample 9 | 176.65 | 193.72 | met on the schematic |
 | Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.06 | kHz | ss_hot, 3sigma of 30 samples | 172.06 | 194.82 | met on the schematic |
 | Closed-loop peaking of the comparator's hysteresis current loop, vref to the resistor voltage, transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Slow edges scored after ready by the function rows, transistors and logic, bypass code 0 | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot and 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3 and 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors, averaged over the slow period after the hold release; the logic's share waits for the flow.
+Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot, 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors, averaged over the slow period after the hold release; the logic's share waits for the flow.
 
 ## Curves
 
@@ -138,16 +138,16 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 
 | Bench | Runs in CI | CPU per run | CPU minutes |
 |---|---|---|---|
-| top, code 0 (tt, ss_cold, ff_hot) | 3 | 825 s | 41.2 |
-| top, code 31 (tt), to one period after the hold release | 1 | 829 s | 13.8 |
-| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 82 s | 47.6 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold), ideal XSPICE hold flops at a 5 ns cap in this run; since commit 5f4db2b transistor flops at a 1 ns cap, about 100 s a run beside other runs and about 110 CPU minutes in all | 65 | 17 s | 18.0 |
-| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 8 s | 12.1 |
-| fast, code 0 (5 corners) | 5 | 16 s | 1.4 |
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 1235 s | 61.7 |
+| top, code 31 (tt), to one period after the hold release | 1 | 1189 s | 19.8 |
+| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 102 s | 59.7 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), transistor hold flops at a 1 ns cap, stop on the 12th slow edge | 65 | 119 s | 128.8 |
+| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 11 s | 17.3 |
+| fast, code 0 (5 corners) | 5 | 22 s | 1.8 |
 | tia_loop, hyst_loop | 10 | under 1 s | 0.1 |
-| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, the Miller fault's five reruns, pytest and the logic testbench | | | about 0.6 |
+| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, the Miller fault's five reruns, pytest and the logic testbench | | | about 1 |
 
-The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 883cf74, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 18 min 12 s of wall time and 134.7 CPU minutes (`/usr/bin/time -v`: 8,029 s user and 54 s system), but its jitter transient had ideal hold flops, which the specification does not allow. With the transistor flops at the 1 ns cap that they need (commit 5f4db2b), and with the slow bench back at 1 ns as in this run, the sum comes to about 245 CPU minutes: over the aim of 200, before the model, the logic bench and the flow. The item stays open in `signoff/pending` (ci_time). The clean-clone CI of commit 5f4db2b was started but had not finished when this was written. The CI of commit b42e2f8, before the fast bench stopped on its thirteenth edge, took 23 min 0 s and 168.4 CPU minutes (runs/bench_time.md).
+The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 5f4db2b, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 37 min 16 s of wall time and 289.7 CPU minutes (`/usr/bin/time -v`: 17,289 s user and 93 s system). That is over the aim of 200 CPU minutes, before the model, the logic bench and the flow, and the item stays open in `signoff/pending` (ci_time). The jitter and slow benches' 100 transients of the slow oscillator need the 1 ns gear cap for the transistor hold flops; three attempts at a coarser step are recorded in runs/bench_time.md. Commit 883cf74, with ideal XSPICE hold flops in the jitter transient (since removed), took 18 min 12 s and 134.7 CPU minutes, and commit b42e2f8 23 min 0 s and 168.4.
 
 ## Open items
 
