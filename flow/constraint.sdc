@@ -1,0 +1,29 @@
+# davtrng_ctrl timing
+
+current_design davtrng_ctrl
+
+set fclk_period 8.0
+set io_fraction 0.2
+
+create_clock -name fclk -period $fclk_period [get_ports fclk]
+set_clock_uncertainty 0.2 [get_clocks fclk]
+
+# Derate every cell and net by 5 % both ways
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Configuration and outputs against fclk
+set_input_delay [expr {$fclk_period * $io_fraction}] -clock fclk [get_ports {bypass bypass_trim[*]}]
+set_output_delay [expr {$fclk_period * $io_fraction}] -clock fclk [all_outputs]
+set_input_transition 0.5 [all_inputs]
+set_load 0.02 [all_outputs]
+
+# enable clears the reset synchroniser asynchronously, and sclk enters a
+# two-flop synchroniser, so neither has a timed path into the logic
+set_input_delay 0 -clock fclk [get_ports {enable sclk raw}]
+set_false_path -from [get_ports {enable sclk}]
+
+# raw is loaded on the cycle that the synchronised sclk edge is found, two
+# fclk cycles after it settled at the sampler
+set_multicycle_path -setup 2 -from [get_ports raw]
+set_multicycle_path -hold 1 -from [get_ports raw]

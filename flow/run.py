@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Control logic through the stock OpenROAD flow"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
+CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95")
+# Power is estimated at the typical corner with fclk at its constrained period
+POWER_CORNER = "tt_025C_1v80"
+PLATFORM = "sky130hd"
+DESIGN = "davtrng_ctrl"
+CORES = 2
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"flow: {message}", flush=True)
+
+
+def run(command, cwd, log_path, environment):
+    log(f"running {' '.join(str(part) for part in command[:3])} ... (log {log_path})")
+    with open(log_path, "w") as handle:
+        code = subprocess.call(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    if code != 0:
+        tail = "".join(Path(log_path).read_text(errors="replace").splitlines(keepends=True)[-20:])
+        raise FlowError(f"{command[0]} exited with {code}, last lines of {log_path}:\n{tail}")
+
+
+def parse_slack(text):
+    """Setup and hold slack of one corner, from the report script's output."""
+    start = text.find("flow_report: slack")
+    if start < 0:
+        raise FlowError("the report script printed no slack section")
+    found = {}
+    for line in text[start:].splitlines():
+        match = re.match(r"^worst slack (max|min) (\S+)$", line.strip())
+        if match:
+            if match.group(1) in found:
+                raise FlowError(f"two worst {match.group(1)} slack lines")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FlowError(f"unparsed slack line: {line!r}") from None
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise FlowError(f"no worst {kind} slack line")
+    return found["max"], found["min"]
+
+
+def worst(slacks):
+    """Least slack over the corners, with the corner that has it."""
+    corner = min(slacks, key=slacks.get)
+    return slacks[corner], corner
+
+
+def parse_single(text, name):
+    found = re.findall(rf"^flow_report: {name} (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the report script printed {len(found)} lines for {name}, one expected")
+    return float(found[0])
+
+
+def parse_power(text):
+    """Total power in mW from report_power after the power marker."""
+    start = text.find("flow_report: power")
+    if start < 0:
+        raise FlowError("the report script printed no power section")
+    for line in text[start:].splitlines():
+        words = line.split()
+        if words and words[0] == "Total":
+            try:
+                return float(words[4]) * 1e3
+            except (IndexError, ValueError):
+                raise FlowError(f"unparsed power line: {line!r}") from None
+    raise FlowError("report_power printed no Total line")
+
+
+def parse_route_violations(text):
+    """Violations left after the detailed router's last iteration, plus antenna nets."""
+    found = re.findall(r"Number of violations = (\d+)", text)
+    if not found:
+        raise FlowError("the detailed router's log holds no violation count")
+    if "Complete detail routing" not in text:
+        raise FlowError("the detailed router's log does not show a finished run")
+    antenna = re.findall(r"ANT-0002\] Found (\d+) net violations", text)
+    if not antenna:
+        raise FlowError("the detailed router's log holds no antenna check")
+    return int(found[-1]) + int(antenna[-1])
+
+
+def main():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        flow_home = Path(os.environ["FLOW_HOME"])
+        pdk_root = Path(os.environ["PDK_ROOT"])
+    except KeyError as error:
+        raise FlowError(f"environment variable {error} is not set") from None
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError(f"no flow Makefile under {flow_home}")
+    work.mkdir(parents=True, exist_ok=True)
+    orfs = work / "orfs"
+    orfs.mkdir(exist_ok=True)
+
+    environment = dict(os.environ)
+    environment["TMPDIR"] = "/tmp"
+    environment["KIT_LIB_DIR"] = str(pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib")
+
+    # Run the stock flow to the final block
+    run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={orfs}",
+         f"NUM_CORES={CORES}"], orfs, work / "make.log", environment)
+    results = orfs / "results" / PLATFORM / DESIGN / "base"
+    logs = orfs / "logs" / PLATFORM / DESIGN / "base"
+    for needed in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not (results / needed).is_file():
+            raise FlowError(f"the flow left no {needed} in {results}")
+
+    # Time the routed block at each corner, one corner loaded at a time
+    environment["RESULTS_DIR"] = str(results)
+    setup, hold = {}, {}
+    for corner in CORNERS + (POWER_CORNER,):
+        environment["TIMING_LIB"] = str(Path(environment["KIT_LIB_DIR"]) / f"sky130_fd_sc_hd__{corner}.lib")
+        report_log = work / f"report_{corner}.log"
+        run(["openroad", "-exit", "-no_init", str(REPORT_SCRIPT)], work, report_log, environment)
+        report = report_log.read_text(errors="replace")
+        if corner in CORNERS:
+            setup[corner], hold[corner] = parse_slack(report)
+            log(f"{corner}: setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns")
+        else:
+            cells = parse_single(report, "cells")
+            area = parse_single(report, "area")
+            power = parse_power(report)
+    setup_slack, setup_corner = worst(setup)
+    hold_slack, hold_corner = worst(hold)
+    log(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
+
+    route_log = logs / "5_2_route.log"
+    if not route_log.is_file():
+        raise FlowError(f"no detailed routing log {route_log}")
+    violations = parse_route_violations(route_log.read_text(errors="replace"))
+
+    log("figures from the routed block")
+    print(f"setup_slack_ns = {setup_slack:.4f}")
+    print(f"hold_slack_ns = {hold_slack:.4f}")
+    print(f"route_violations = {violations:d}")
+    print(f"cells = {int(cells):d}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"power_mw = {power:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError) as error:
+        print(f"flow: error: {error}", file=sys.stderr)
+        sys.exit(1)
