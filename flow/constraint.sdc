@@ -12,16 +12,17 @@ set_clock_uncertainty 0.2 [get_clocks fclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Configuration and outputs against fclk
-set_input_delay [expr {$fclk_period * $io_fraction}] -clock fclk [get_ports {bypass bypass_trim[*]}]
+# Outputs against fclk, which leaves the macro beside them
 set_output_delay [expr {$fclk_period * $io_fraction}] -clock fclk [all_outputs]
 set_input_transition 0.5 [all_inputs]
 set_load 0.02 [all_outputs]
 
-# enable clears the reset synchroniser asynchronously, and sclk enters a
-# two-flop synchroniser, so neither has a timed path into the logic
-set_input_delay 0 -clock fclk [get_ports {enable sclk raw}]
-set_false_path -from [get_ports {enable sclk}]
+# enable clears the reset synchroniser asynchronously, and sclk and bypass
+# enter two-flop synchronisers, so none has a timed path into the logic.
+# bypass_trim is a static word from another clock domain, copied to trim
+# while bypass is high.
+set_input_delay 0 -clock fclk [get_ports {enable sclk raw bypass bypass_trim[*]}]
+set_false_path -from [get_ports {enable sclk bypass bypass_trim[*]}]
 
 # raw is loaded on the cycle that the synchronised sclk edge is found, two
 # fclk cycles after it settled at the sampler

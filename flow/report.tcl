@@ -28,7 +28,12 @@ foreach inst [[ord::get_db_block] getInsts] {
 puts [format "flow_report: cells %d" $cells]
 puts [format "flow_report: area %.2f" $area]
 
-# Estimate power with fclk at its constrained period and inputs at 10 % activity
+# Estimate power at the highest FCLK that the ring gives at this corner,
+# with inputs at 10 % activity
+if {[info exists ::env(POWER_FCLK_NS)]} {
+  create_clock -name fclk -period $::env(POWER_FCLK_NS) [get_ports fclk]
+  set_propagated_clock [all_clocks]
+}
 set_power_activity -input -activity 0.1
 puts "flow_report: power"
 report_power -digits 6

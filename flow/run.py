@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95")
-# Power is estimated at the typical corner with fclk at its constrained period
+# Power is estimated at the typical corner with FCLK at 33.7 MHz, the ring's
+# code 31 at tt (fast bench in the CI run of commit 883cf74)
 POWER_CORNER = "tt_025C_1v80"
+POWER_FCLK_NS = 29.7
 PLATFORM = "sky130hd"
 DESIGN = "davtrng_ctrl"
 CORES = 2
@@ -128,6 +130,8 @@ def main():
     setup, hold = {}, {}
     for corner in CORNERS + (POWER_CORNER,):
         environment["TIMING_LIB"] = str(Path(environment["KIT_LIB_DIR"]) / f"sky130_fd_sc_hd__{corner}.lib")
+        if corner == POWER_CORNER:
+            environment["POWER_FCLK_NS"] = str(POWER_FCLK_NS)
         report_log = work / f"report_{corner}.log"
         run(["openroad", "-exit", "-no_init", str(REPORT_SCRIPT)], work, report_log, environment)
         report = report_log.read_text(errors="replace")
