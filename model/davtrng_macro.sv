@@ -203,7 +203,7 @@ module davtrng_macro (
     // Start from vstart with FCLK low at the start of its low part
     always @(posedge enable) begin
         if (!loaded) $fatal(1, "model: error: enable rose before any parameter file was loaded");
-        if ($isunknown(trim)) $fatal(1, "model: error: trim is unknown when enable rises");
+        if ((^trim) === 1'bx) $fatal(1, "model: error: trim is unknown when enable rises");
         run++;
         vint = vstart;
         slow_time = $realtime;
@@ -259,7 +259,7 @@ module davtrng_macro (
             phase_time = fclk_next;
             fclk = ~fclk;
             if (retime || trim != code_now) begin
-                if ($isunknown(trim)) $fatal(1, "model: error: trim is unknown while enabled");
+                if ((^trim) === 1'bx) $fatal(1, "model: error: trim is unknown while enabled");
                 period_now = fclk_period[trim] * 1.0e9;
                 if (fclk) begin
                     code_now = trim;

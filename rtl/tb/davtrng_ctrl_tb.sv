@@ -129,6 +129,30 @@ module davtrng_ctrl_tb;
             check(strobes_since_edge == 0 && !ready, "strobe or ready without bypass");
         end
 
+        // A bypass change restarts, and a bypass_trim change keeps ready
+        $display("bypass changes");
+        restart(1'b1, 5'd3);
+        repeat (5) slow_edge(1.5, 0.4);
+        check(ready && trim == 5'd3, "ready in bypass at code 3");
+        bypass_trim = 5'd27;
+        repeat (3) @(posedge fclk);
+        check(ready && trim == 5'd27, $sformatf("trim %0d and ready %0b after bypass_trim 27", trim, ready));
+        bypass = 1'b0;
+        repeat (4) @(posedge fclk);
+        #0.1;
+        check(!ready && trim == 5'd16, $sformatf("bypass cleared: ready %0b trim %0d", ready, trim));
+        for (int edge_index = 0; edge_index < 6; edge_index++) begin
+            slow_edge(2.5, 0.4);
+            check(strobes_since_edge == 0 && !ready, "strobe or ready in the search after bypass cleared");
+        end
+        bypass = 1'b1;
+        for (int edge_index = 1; edge_index <= 4; edge_index++) begin
+            slow_edge(2.5, 0.4);
+            check(strobes_since_edge == 0, $sformatf("strobe on settling edge %0d after bypass set", edge_index));
+            check(ready == (edge_index == 4), $sformatf("ready is %0b after edge %0d of bypass set", ready, edge_index));
+        end
+        check(trim == 5'd27, $sformatf("trim %0d after bypass set, 27 expected", trim));
+
         // Enable low resets at once
         $display("enable drop");
         restart(1'b1, 5'd31);
@@ -139,9 +163,10 @@ module davtrng_ctrl_tb;
         check(!ready && !strobe && trim == 5'd0, "enable low leaves state behind");
         if ((^{bit_out, strobe, ready, trim}) === 1'bx) unknown_outputs++;
 
-        $display("logic bench: %0d checks, %0d failures, %0d unknown outputs", checks, failures, unknown_outputs);
-        $display("%0d passed, %0d failed", checks - failures, failures);
-        if (failures != 0) $fatal(1, "logic bench failed");
+        $display("davtrng_ctrl_tb: checks = %0d failures = %0d unknown_outputs = %0d",
+                 checks, failures, unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "davtrng_ctrl_tb: %0d failed checks", failures + unknown_outputs);
         $finish;
     end
 
