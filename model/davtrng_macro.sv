@@ -71,7 +71,7 @@ module davtrng_macro (
         if ($value$plusargs("model_seed=%d", seed)) noise_state = seed;
     end
 
-    // Uniform in (0, 1], from splitmix64
+    // Draw a uniform number in (0, 1] from splitmix64
     function real uniform();
         longint unsigned z;
         noise_state = noise_state + 64'h9e3779b97f4a7c15;
@@ -82,7 +82,7 @@ module davtrng_macro (
         return (real'(z >> 11) + 1.0) / 9007199254740992.0;
     endfunction
 
-    // Standard normal, Box-Muller, both values of each pair used
+    // Draw a standard normal number by Box-Muller, using both of each pair
     function real normal();
         real radius;
         real angle;
@@ -96,6 +96,11 @@ module davtrng_macro (
         spare_ready = 1'b1;
         return radius * $cos(angle);
     endfunction
+
+    task fail(input string message);
+        $display("model: error: %s", message);
+        $fatal(1, "model: %s", message);
+    endtask
 
     task reseed(input longint unsigned seed);
         noise_state = seed;
@@ -115,7 +120,7 @@ module davtrng_macro (
         bit [8 + 2 * CODES - 1:0] seen;
 
         file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "model: error: cannot open parameter file %s", path);
+        if (file == 0) fail($sformatf("cannot open parameter file %s", path));
         seen = '0;
         line_number = 0;
         while ($fgets(line, file) != 0) begin
@@ -123,7 +128,7 @@ module davtrng_macro (
             if (line.len() > 0 && line.substr(0, 0) == "#") continue;
             fields = $sscanf(line, "%s %f", name, value);
             if (fields <= 0) continue;
-            if (fields != 2) $fatal(1, "model: error: %s line %0d is not a name and a value", path, line_number);
+            if (fields != 2) fail($sformatf("%s line %0d is not a name and a value", path, line_number));
             if      (name == "vth_high")     begin vth_high = value;     seen[0] = 1'b1; end
             else if (name == "vth_low")      begin vth_low = value;      seen[1] = 1'b1; end
             else if (name == "delay_high")   begin delay_high = value;   seen[2] = 1'b1; end
@@ -141,20 +146,20 @@ module davtrng_macro (
                 fclk_duty[code] = value;
                 seen[8 + CODES + code] = 1'b1;
             end else begin
-                $fatal(1, "model: error: %s line %0d has the unknown name %s", path, line_number, name);
+                fail($sformatf("%s line %0d has the unknown name %s", path, line_number, name));
             end
         end
         $fclose(file);
 
         // Check that every name came and that the values make a triangle
         for (int index = 0; index < 8 + 2 * CODES; index++)
-            if (!seen[index]) $fatal(1, "model: error: %s lacks %s", path, parameter_name(index));
+            if (!seen[index]) fail($sformatf("%s lacks %s", path, parameter_name(index)));
         if (!(vth_high > vth_low && slope_up > 0.0 && slope_down > 0.0 && delay_high >= 0.0
               && delay_low >= 0.0 && period_sigma >= 0.0 && vstart < vth_high))
-            $fatal(1, "model: error: %s does not describe a triangle", path);
+            fail($sformatf("%s does not describe a triangle", path));
         for (int index = 0; index < CODES; index++)
             if (!(fclk_period[index] > 0.0 && fclk_duty[index] > 0.0 && fclk_duty[index] < 1.0))
-                $fatal(1, "model: error: %s has FCLK period or duty out of range at code %0d", path, index);
+                fail($sformatf("%s has FCLK period or duty out of range at code %0d", path, index));
 
         loaded = 1'b1;
         retime = 1'b1;
@@ -173,8 +178,9 @@ module davtrng_macro (
         return $sformatf("fclk_duty_%0d", index - 8 - CODES);
     endfunction
 
-    // Half periods in ns. Noise is a time shift of the threshold crossing, so
-    // the reversal points stay where the comparator delays put them.
+    // Return half periods in ns. Noise is a time shift of the threshold
+    // crossing, so the reversal points stay where the comparator delays put
+    // them.
     function real up_ramp();
         real duration;
         duration = (vth_high - vint) / slope_up + delay_high + half_period_noise();
@@ -193,7 +199,7 @@ module davtrng_macro (
         return period_sigma / $sqrt(2.0) * normal();
     endfunction
 
-    // FCLK level at time t, from the phase
+    // Compute FCLK's level at time t from the phase
     function logic level_at(input real t);
         real cycles;
         cycles = phase + (t - phase_time) / period_now;
@@ -202,8 +208,8 @@ module davtrng_macro (
 
     // Start from vstart with FCLK low at the start of its low part
     always @(posedge enable) begin
-        if (!loaded) $fatal(1, "model: error: enable rose before any parameter file was loaded");
-        if ((^trim) === 1'bx) $fatal(1, "model: error: trim is unknown when enable rises");
+        if (!loaded) fail("enable rose before any parameter file was loaded");
+        if ((^trim) === 1'bx) fail("trim is unknown when enable rises");
         run++;
         vint = vstart;
         slow_time = $realtime;
@@ -228,8 +234,8 @@ module davtrng_macro (
         raw  = 1'b0;
     end
 
-    // Slow edges, one half period a step. raw is FCLK's level at the exact
-    // time of the rising edge.
+    // Step the slow clock a half period at a time. raw is FCLK's level at the
+    // exact time of the rising edge.
     always begin
         wait (running);
         slow_run = run;
@@ -247,7 +253,7 @@ module davtrng_macro (
         end
     end
 
-    // FCLK edges at the scheduled phase. This loop runs twice a fast cycle,
+    // Take FCLK edges at the scheduled phase. This loop runs twice a fast cycle,
     // so it does its arithmetic in line: a call here costs Icarus more than
     // the rest of the step.
     always begin
@@ -259,7 +265,7 @@ module davtrng_macro (
             phase_time = fclk_next;
             fclk = ~fclk;
             if (retime || trim != code_now) begin
-                if ((^trim) === 1'bx) $fatal(1, "model: error: trim is unknown while enabled");
+                if ((^trim) === 1'bx) fail("trim is unknown while enabled");
                 period_now = fclk_period[trim] * 1.0e9;
                 if (fclk) begin
                     code_now = trim;

@@ -70,6 +70,7 @@ module davtrng_model_tb;
     longint span_first_rises [3];
     longint span_last_rises [3];
     real    last_rise_time = -1.0;
+    event   span_closed;
 
     function automatic real span_sigma(input int span);
         return (span_periods[span] > 1) ? $sqrt(span_m2[span] / (span_periods[span] - 1)) : 0.0;
@@ -104,7 +105,10 @@ module davtrng_model_tb;
             span_periods[span]++;
             span_last_time[span] = now_ns;
             span_last_rises[span] = macro.fclk_cycles;
-            if (span_limit[span] > 0 && span_periods[span] >= span_limit[span]) span_open[span] = 1'b0;
+            if (span_limit[span] > 0 && span_periods[span] >= span_limit[span]) begin
+                span_open[span] = 1'b0;
+                -> span_closed;
+            end
         end
     endtask
 
@@ -123,7 +127,7 @@ module davtrng_model_tb;
         edges_at_check = slow_edges;
     end
 
-    // Slow edges, periods and the time-out
+    // Count slow edges and add their periods
     always @(posedge sclk) begin
         slow_edges++;
         if (slow_edges > edge_limit)
@@ -133,18 +137,18 @@ module davtrng_model_tb;
         last_rise_time = $realtime;
     end
 
-    // Trim moves after ready. The last search decision moves trim in the
-    // cycle in which ready rises, and is not counted.
+    // Count trim moves after ready. The last search decision moves trim in
+    // the cycle in which ready rises, and is not counted.
     always @(trim) if (ready_seen && $realtime > ready_time) trim_steps++;
 
-    // Window sums, read on the decision edge before they clear
+    // Read each window sum on the decision edge, before it clears
     always @(posedge ctrl.decide) begin
         @(posedge fclk);
         last_sum = ctrl.sum;
         windows++;
     end
 
-    // Strobed bits after ready, written as they come
+    // Write the strobed bits as they come
     always @(negedge strobe) begin
         if (ready_seen) strobes_after_ready++;
         if (span_open[RECORDED] && bits_recorded < bits) begin
@@ -220,7 +224,7 @@ module davtrng_model_tb;
             @(posedge sclk);
             open_span(SWITCHED, DIFFERENCES);
             settle();
-            wait (!span_open[SWITCHED]);
+            while (span_open[SWITCHED]) @(span_closed);
             ratio_switched = span_sigma(SWITCHED) / (macro.fclk_period[trim_before] * 1.0e9);
         end
 

@@ -94,7 +94,7 @@ module davtrng_logic_tb;
         return (^{bit_out, strobe, ready, trim}) === 1'bx;
     endfunction
 
-    // Outputs never unknown once reset has been asserted
+    // Count unknown outputs once reset has been asserted
     always @(bit_out, strobe, ready, trim)
         if (reset_seen && outputs_unknown()) begin
             unknown_outputs++;
@@ -109,7 +109,7 @@ module davtrng_logic_tb;
         edges_at_check = slow_edges;
     end
 
-    // Slow edges: time-out, reference window, strobe count and raw
+    // Count slow edges, run the reference and check the strobes
     always @(posedge sclk) begin
         int cycles;
         int difference;
@@ -239,7 +239,7 @@ module davtrng_logic_tb;
         check(search_decisions == 5, $sformatf("ready after %0d search decisions", search_decisions));
     endtask
 
-    // Ratio at the settled code: the model's own, and the logic's estimate
+    // Check the model's ratio at the settled code, and the logic's estimate
     // from its next window
     task automatic check_ratio(input string where);
         real model_ratio;
