@@ -298,7 +298,7 @@ module davtrng_logic_tb;
         repeat (STROBE_EDGES) @(posedge sclk);
         check_strobes("slow");
 
-        // Track a growth of the jitter, then its return
+        // Track a growth of the jitter, then a fall
         $display("tracking, counted sigma raised to 400 ns");
         mid_period();
         macro.load({cases, "/model_slow_wide.params"});
@@ -309,15 +309,15 @@ module davtrng_logic_tb;
               $sformatf("wide: %0d steps down and %0d up, only steps down expected", steps_down, steps_up));
         check_ratio("wide");
 
-        $display("tracking, back to the slow parameter set");
+        $display("tracking, counted sigma lowered to 235 ns");
         mid_period();
-        macro.load({cases, "/model_slow.params"});
+        macro.load({cases, "/model_slow_narrow.params"});
         steps_up = 0;
         steps_down = 0;
-        settle("slow again");
+        settle("narrow");
         check(steps_up > 0 && steps_down == 0,
-              $sformatf("slow again: %0d steps up and %0d down, only steps up expected", steps_up, steps_down));
-        check_ratio("slow again");
+              $sformatf("narrow: %0d steps up and %0d down, only steps up expected", steps_up, steps_down));
+        check_ratio("narrow");
         check_strobes("tracking");
 
         // Drop enable in the second trial
