@@ -19,7 +19,7 @@ davtrng is a thermal-noise true random number source for the crypto coprocessor 
                                     bypass or calibration, ready, bit, strobe, trim
 ```
 
-The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng), and the noise amplifier core is drawn in Magic Tcl in `layout/`. The control logic is `rtl/davtrng_ctrl.sv`. The calibration search is not built yet, so the macro runs in bypass only (see Open items).
+The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng), and the noise amplifier core is drawn in Magic Tcl in `layout/`. The control logic is `rtl/davtrng_ctrl.sv`, taken through the stock OpenROAD flow by `flow/`, and `model/` holds the real-number model of the analog macro that proves the calibration at every corner. The datasheet for integration is `doc/datasheet.md`.
 
 ## Results
 
@@ -94,12 +94,12 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | ibias | in | 5 uA from the bench into an NMOS diode |
 | vref | in | 0.90 V from the bench |
 | enable | in | high runs the macro, low powers it down and resets the logic |
-| bypass | in | high skips calibration and uses bypass_trim |
-| bypass_trim[4:0] | in | trim code used in bypass |
+| bypass | in | high skips calibration and uses bypass_trim. A change of bypass, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls and no strobe comes until ready rises again |
+| bypass_trim[4:0] | in | trim code used in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
 | bit | out | raw bit, valid from strobe until the next strobe (bit_out in the RTL, because bit is a SystemVerilog keyword) |
 | strobe | out | one FCLK cycle per new bit, never before ready |
-| ready | out | calibration finished, or bypass settled after four slow edges |
-| trim[4:0] | out | settled trim code |
+| ready | out | calibration finished (after the search's last trial, about 1300 slow periods after enable), or bypass settled after four slow edges |
+| trim[4:0] | out | trim code on the ring, which tracking may step by one code at a time after ready |
 | fclk | out | fast clock, for a consumer that samples bit and strobe |
 
 ## Operation
@@ -110,7 +110,9 @@ After enable rises the charge pump ramps Cint from vss, and the first rising SCL
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
-The calibration, when built, must keep tracking after ready. The estimate keeps running, and trim steps by one code whenever it leaves 2.5 to 3.5 fast periods, because jitter falls by about a quarter from -40 to 125 C and the starved ring moves with the supply.
+With bypass low the logic calibrates the ring against the counted jitter. It runs a binary search from the MSB, starting at code 16. For each trial code it discards two slow periods, counts FCLK cycles in each of the next 257 slow periods, and sums the magnitudes of the 256 differences between successive counts. For independent Gaussian periods that sum is 1.128 times 256 times the period sigma in fast periods, so the trial bit is kept when the sum is at most 866 (three fast periods). A higher code runs the ring faster and raises the sum. The period counter is 12 bits and the sum 16 bits, both saturating. Ready rises after the LSB's trial, 1297 slow periods after enable (about 6.5 ms at tt).
+
+After ready the estimate keeps running over each following 256 differences, and trim steps by one code whenever the sum leaves 722 to 1011 (2.5 and 3.5 fast periods, rounded to the nearest cycle), with two periods discarded after each step. Strobes go on while trim steps. This keeps the ratio inside 2 to 4 when a die calibrated at one temperature and supply moves to the other end of the range, because the counted jitter and the starved ring move by different amounts. The difference of successive counts is formed without a subtractor (a second counter loaded with the last count counts down through the next period), and each magnitude is added four bits a cycle so that no carry runs further than four bits in the 8 ns cycle.
 
 ## Recorded runs
 
