@@ -65,3 +65,9 @@ Control logic never reset in co-simulation
 
 Glitches on FCLK at ff_hot in the top bench
    At ff_hot one slow edge in seven produced a strobe only a few picoseconds long, so function missed (6 of 7 edges good). fast_osc alone at ff_hot, code 0, with the top bench's 5 ns step cap showed FCLK periods from 17 to 404 ns while the ring ran a steady 77 to 89 ns, and 1 ns still left one short period. The TSPC divider's dynamic nodes lose their state in simulation when the step is coarse, as the kit flops do. With a 0.5 ns cap FCLK is steady at 161.3 to 162.2 ns, so the top bench caps its step at 0.5 ns. A later look found a second cause of the same short strobe: the logic's input bridges had thresholds at 0.45 and 0.55 of vdd, a time point between them gave an unknown, and Icarus took 0 to x and x to 1 as two rising FCLK edges. The bridges now have a single threshold (runs/bench_time.md).
+
+Control logic
+-------------
+
+Window sum missing the 8 ns cycle at the slow corner
+   The first calibration logic added each count difference to the 16-bit window sum in one cycle, after a 12-bit subtraction and a magnitude. A quick Yosys and OpenSTA check with the ss_n40C_1v60 library and the 5 % derate showed that path 4.2 ns over the 8 ns FCLK period. The difference is now formed without a subtractor, by a second counter that is loaded with the last count and counts down through the next period, and its magnitude is added to the sum four bits a cycle, least significant first. The add takes four of the thirty or more FCLK cycles in a slow period and is exact. The routed block meets setup by 0.46 ns at ss_n40C_1v60 (`signoff sim signoff/davtrng.toml flow --corner tt` on commit 6dc0434).
