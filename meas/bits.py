@@ -83,3 +83,57 @@ def mean_over_periods(time, value, edge_times):
     grid = np.concatenate(([start], time[inside], [end]))
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (end - start))
+
+
+class BitRecordError(ValueError):
+    """A bit record that is truncated or garbled."""
+
+
+RECORD_HEADER = "# davtrng raw bits "
+RECORD_END = "# end"
+RECORD_LINE = 64
+
+
+def read_bit_record(path):
+    """Bits of a record file: a count line, 64 bits a line, an end line."""
+    lines = open(path, encoding="ascii", errors="replace").read().splitlines()
+    if not lines or not lines[0].startswith(RECORD_HEADER):
+        raise BitRecordError(f"{path}: no '{RECORD_HEADER.strip()} N' line at the top")
+    try:
+        count = int(lines[0][len(RECORD_HEADER):])
+    except ValueError:
+        raise BitRecordError(f"{path}: garbled count line '{lines[0]}'") from None
+    if count <= 0:
+        raise BitRecordError(f"{path}: count {count} is not positive")
+    if len(lines) < 2 or lines[-1] != RECORD_END:
+        raise BitRecordError(f"{path}: truncated, no '{RECORD_END}' line")
+
+    data = lines[1:-1]
+    for number, line in enumerate(data, start=2):
+        if not line or set(line) - {"0", "1"}:
+            raise BitRecordError(f"{path}: line {number} holds something other than 0 and 1")
+        if len(line) > RECORD_LINE or (len(line) < RECORD_LINE and number != len(data) + 1):
+            raise BitRecordError(f"{path}: line {number} holds {len(line)} bits, {RECORD_LINE} a line expected")
+    text = "".join(data)
+    if len(text) != count:
+        raise BitRecordError(f"{path}: {len(text)} bits where the count line says {count}")
+    return np.frombuffer(text.encode("ascii"), dtype=np.uint8) - ord("0")
+
+
+def ones_fraction(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no bits")
+    return float(np.mean(values))
+
+
+def lag1(values):
+    """Lag-1 autocorrelation coefficient of a bit sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3:
+        raise ValueError("three bits at least are needed")
+    centred = values - values.mean()
+    power = float(np.dot(centred, centred))
+    if power == 0:
+        raise ValueError("the bits never change, so their autocorrelation is undefined")
+    return float(np.dot(centred[:-1], centred[1:]) / power)

@@ -80,3 +80,80 @@ def test_mean_over_periods():
     time = np.linspace(0, 10, 10001)
     value = np.where((time % 2) < 1, 3.0, 1.0)
     assert bits.mean_over_periods(time, value, [2.0, 4.0, 6.0]) == pytest.approx(2.0, rel=1e-3)
+
+
+# Bit records and their statistics
+
+RECORD_BITS = 2 ** 17
+
+
+def write_record(path, values, count=None, end=True):
+    text = "".join(str(value) for value in values)
+    lines = [f"# davtrng raw bits {len(values) if count is None else count}"]
+    lines += [text[start:start + 64] for start in range(0, len(text), 64)]
+    if end:
+        lines.append("# end")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def markov_bits(flip, count, seed):
+    """Bits that change from one to the next with probability flip, so lag-1 correlation is 1 - 2 flip."""
+    generator = np.random.default_rng(seed)
+    changes = generator.random(count) < flip
+    return (np.cumsum(changes) % 2).astype(np.uint8)
+
+
+def test_record_round_trip(tmp_path):
+    values = markov_bits(0.5, 1000, 1)
+    read = bits.read_bit_record(write_record(tmp_path / "bits.txt", values))
+    assert np.array_equal(read, values)
+
+
+def test_planted_ones_bias_both_ways(tmp_path):
+    generator = np.random.default_rng(7)
+    for share in (0.53, 0.47):
+        values = (generator.random(RECORD_BITS) < share).astype(np.uint8)
+        read = bits.read_bit_record(write_record(tmp_path / "bits.txt", values))
+        fraction = bits.ones_fraction(read)
+        print(f"planted {share}: ones fraction {fraction:.4f}")
+        assert fraction == pytest.approx(share, abs=0.005)
+    assert bits.ones_fraction([1, 1, 0, 1, 0]) == pytest.approx(0.6)
+
+
+def test_planted_lag1_correlation_both_signs(tmp_path):
+    for flip, expected in ((0.45, 0.1), (0.55, -0.1)):
+        read = bits.read_bit_record(write_record(tmp_path / "bits.txt", markov_bits(flip, RECORD_BITS, 3)))
+        measured = bits.lag1(read)
+        print(f"flip {flip}: lag-1 {measured:+.4f}")
+        assert measured == pytest.approx(expected, abs=0.01)
+    assert bits.lag1([0, 1] * 500) == pytest.approx(-1.0, abs=2e-3)
+    assert abs(bits.lag1(markov_bits(0.5, RECORD_BITS, 5))) < 0.01
+
+
+def test_truncated_record_fails(tmp_path):
+    values = markov_bits(0.5, 256, 2)
+    with pytest.raises(bits.BitRecordError, match="truncated"):
+        bits.read_bit_record(write_record(tmp_path / "cut.txt", values, end=False))
+    with pytest.raises(bits.BitRecordError, match="count"):
+        bits.read_bit_record(write_record(tmp_path / "short.txt", values[:200], count=256))
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(bits.BitRecordError):
+        bits.read_bit_record(tmp_path / "empty.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write_record(tmp_path / "bits.txt", markov_bits(0.5, 256, 4))
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2][:10] + "2" + lines[2][11:]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bits.BitRecordError, match="other than 0 and 1"):
+        bits.read_bit_record(path)
+
+    # a short line inside the record shifts every bit after it
+    lines = write_record(tmp_path / "bits.txt", markov_bits(0.5, 256, 4)).read_text().splitlines()
+    lines[2] = lines[2][:-1]
+    lines[3] = lines[3] + "0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bits.BitRecordError, match="bits, 64 a line"):
+        bits.read_bit_record(path)
