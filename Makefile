@@ -7,7 +7,7 @@ CONFIG := signoff/davtrng.toml
 CELLS := bias noise_amp chargepump comparator ring tspc_div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout cosim run test pytest logic signoff clean
+.PHONY: all netlist layout cosim run test pytest logic signoff drift clean
 
 all: run
 
@@ -57,6 +57,11 @@ logic:
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/davtrng_ctrl_tb.vvp rtl/davtrng_ctrl.sv rtl/tb/davtrng_ctrl_tb.sv
 	vvp -n build/logic/davtrng_ctrl_tb.vvp
+
+# Calibrate the model at one end of the temperature and supply range and move
+# it to the other, at the tt, ss and ff corners (recorded, not in CI)
+drift: netlist layout cosim
+	signoff sim runs/drift.toml model --samples 0
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import raw  # noqa: E402
+from meas import bits, raw  # noqa: E402
 
 
 def load_jitter_bench():
@@ -61,6 +61,90 @@ def spectrum(run, out, label):
     plt.close(figure)
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
+
+
+def read_parameters(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+def fclk_codes(run, out, label):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    codes = np.arange(32)
+    for corner in CORNERS:
+        params = read_parameters(run / "model" / corner / "model_corner.params")
+        axis.plot(codes, [1e-6 / params[f"fclk_period_{code}"] for code in codes], marker=".", label=corner)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("FCLK (MHz)")
+    axis.set_title(f"FCLK per trim code, model block runs on transistors, {label}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "fclk_codes.png", dpi=90)
+    plt.close(figure)
+
+
+def trajectory(run, out, label):
+    times, sums, codes = [], [], []
+    for line in (run / "model" / "tt" / "model.log").read_text().splitlines():
+        if line.startswith("trajectory:"):
+            words = line.split()
+            times.append(float(words[1]) * 1e-3)
+            sums.append(float(words[4]))
+            codes.append(int(words[6]))
+    if not times:
+        raise SystemExit("no trajectory lines in the tt model log")
+    ratio = np.array(sums) / (1.128 * 256)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.step(times, codes, where="post")
+    top.set_ylabel("trim code")
+    top.set_title(f"Calibration and tracking at tt, model with the RTL, {label}", fontsize=9)
+    top.grid(alpha=0.3)
+    bottom.plot(times, ratio, marker=".", linestyle="none")
+    for level, style in ((3.0, "-"), (2.5, ":"), (3.5, ":")):
+        bottom.axhline(level, color="grey", linestyle=style, linewidth=0.8)
+    bottom.set_ylabel("window estimate (fast periods)")
+    bottom.set_xlabel("time after enable (ms), search up to ready, then tracking")
+    bottom.set_xscale("log")
+    bottom.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "calibration_tt.png", dpi=90)
+    plt.close(figure)
+
+
+def bit_statistics(run, out, label):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))
+    ones = []
+    for corner in CORNERS:
+        record = bits.read_bit_record(run / "model" / corner / "model_bits.txt")
+        ones.append(bits.ones_fraction(record))
+        if corner == "tt":
+            signed = record.astype(float) - record.mean()
+            lags = np.arange(1, 17)
+            correlation = [np.dot(signed[:-lag], signed[lag:]) / np.dot(signed, signed) for lag in lags]
+            bound = 3 / np.sqrt(record.size)
+    left.bar(CORNERS, ones)
+    left.axhline(0.49, color="grey", linestyle=":")
+    left.axhline(0.51, color="grey", linestyle=":")
+    left.set_ylim(0.485, 0.515)
+    left.set_ylabel("ones fraction, 2^17 bits")
+    left.tick_params(axis="x", labelsize=7)
+    right.bar(lags, correlation)
+    right.axhline(bound, color="grey", linestyle=":")
+    right.axhline(-bound, color="grey", linestyle=":")
+    right.set_xlabel("lag (bits), tt")
+    right.set_ylabel("autocorrelation")
+    figure.suptitle(f"Raw bits after calibration, model, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "raw_bits.png", dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the datasheet plots from a sign-off run")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "davtrng" / "spec"),
@@ -75,6 +159,12 @@ def main():
     triangle(run, out, args.label)
     print("writing vint_noise.png")
     spectrum(run, out, args.label)
+    print("writing fclk_codes.png")
+    fclk_codes(run, out, args.label)
+    print("writing calibration_tt.png")
+    trajectory(run, out, args.label)
+    print("writing raw_bits.png")
+    bit_statistics(run, out, args.label)
 
 
 if __name__ == "__main__":

@@ -141,11 +141,13 @@ module davtrng_model_tb;
     // the cycle in which ready rises, and is not counted.
     always @(trim) if (ready_seen && $realtime > ready_time) trim_steps++;
 
-    // Read each window sum on the decision edge, before it clears
+    // Read each window sum on the decision edge, before it clears, and log
+    // it with the trim code for the calibration trajectory
     always @(posedge ctrl.decide) begin
         @(posedge fclk);
         last_sum = ctrl.sum;
         windows++;
+        $display("trajectory: %.3f us sum %0d trim %0d", ($realtime - ENABLE_TIME_NS) / 1000.0, last_sum, trim);
     end
 
     // Write the strobed bits as they come

@@ -82,6 +82,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 |---|---|
 | `make` | Netlists the cells, compiles the logic and runs the whole circuit at tt in bypass at code 0, then prints the bits it strobed |
 | `make layout` | Draws the noise amplifier core with Magic and writes build/layout/noise_amp.gds |
+| `make drift` | Calibrates the model at -40 C and 1.62 V and moves it to 125 C and 1.98 V, and the other way, at the tt, ss and ff corners (about 20 CPU minutes a corner, not in CI) |
 | `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the logic testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` |
 
 `signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` installs the Python packages and runs `make test` on a clean build.
