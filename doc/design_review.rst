@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built. Rows F1 to F8 come from the later review of the first cut and of the plan for the work after it, and F9 and F10 from that review wait for the calibration logic and the model.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built. Rows F1 to F10 come from the later review of the first cut and of the plan for the work after it.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The chip calibrates cold at 1.62 V to 2.7 to 3.0 fast periods, then warms to 125 C and the supply rises. Jitter falls by 0.77 and the starved ring slows, so the ratio drifts to 1.7 to 2.3 (or above 4 the other way), while trim is frozen at ready and every model row recalibrates at its own corner.
      - Serious
      - After ready the estimate keeps running, and trim steps by one code when it leaves 2.5 to 3.5 fast periods. Model cases calibrate at one corner's temperature and supply and then move to the other's.
-     - Not built yet: part of the calibration logic and the model, both listed in ``signoff/pending``.
+     - The recorded target ``make drift`` (``signoff sim runs/drift.toml model --samples 0``, commit 0673b6c), which runs the block runs at -40 C and 1.62 V and at 125 C and 1.98 V in one ngspice process at the tt, ss and ff corners and moves the calibrated model between them both ways. It is not in CI because it takes about 20 CPU minutes a corner. Calibrated cold (-40 C, 1.62 V) and moved hot (125 C, 1.98 V), the ratio goes from 2.85 to 2.72 and tracking brings it to 2.91 at tt, 2.99 to 3.13 and back to 2.92 at ss, 2.97 to 2.43 and back to 2.87 at ff; calibrated hot and moved cold, 2.96 to 3.02 (3.01 after tracking) at tt, 2.91 to 2.74 (2.88) at ss, 2.97 to 3.27 (2.92) at ff. Every case ends inside 2 to 4, and trim moved by at most two codes. On one die the counted sigma moves by less than 3 % between the two ends (232 and 237 ns at tt), so most of the drift comes from the ring. The logic bench's tracking cases (``benches/logic.py``: a counted sigma raised and lowered after ready, trim must step down and up and bring the ratio back inside 2 to 4).
    * - C2
      - The OTA's own offset drives gm Vos into Cint. With x = gm Vos / Ich the ramps run at Ich (1 + x) and Ich (1 - x), so the period grows by 1 / (1 - x^2). At -40 C (gm/Ich near 57 /V) 5.4 mV of offset takes the slow clock from 165 kHz to 150 kHz, and the frequency row runs without mismatch.
      - Serious
@@ -96,4 +96,15 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
      - Serious
      - The README keeps a table of each bench's runs and CPU minutes. The model's block runs must share one ngspice process a corner.
-     - The README's table: the CI of commit 5f4db2b took 289.7 CPU minutes before the model, the logic bench and the flow, over the 200; open in ``signoff/pending`` (ci_time).
+     - The README's table: the CI of commit 5f4db2b took 289.7 CPU minutes before the model, the logic bench and the flow, and the CI of commit c172ab9, with them, 428.9 CPU minutes and 79 min 56 s (with two other runs on the machine), over the aims; open in ``signoff/pending`` (ci_time). The model's block runs share one ngspice process a corner, with the ring sourced as a second circuit (178 s of CPU at tt), and the drift cases are the recorded target ``make drift``, outside CI.
+   * - F9
+     - Every transistor run with the logic used bypass codes 0 or 31, which no permutation of the five trim bits changes, and in bypass the logic copies bypass_trim to trim, so a reversed bus on both co-simulation vectors cancels. With a reversed bus at tt the search settles at ring code 3 and about a third of the tracking windows step to code 19 and back, while the model reports a ratio of 2.9.
+     - Serious
+     - A short top run at tt with bypass low reads FCLK 5 to 10 us into the first calibration trial, code 16 from inside the logic, against the fast oscillator at code 16 run beside it. The model bench checks that its FCLK table rises with code.
+     - Row trim_bus_order (``benches/trim_order.py``, within 3 %): 0.62 % at tt in the CI of commit c172ab9 (22.31 MHz against 22.45 MHz, with code 16 read on the ring's trim pins). Row fclk_table_rises at the five corners, with the planted fault trim_bit3_short (bit 3's mirror drawn as four units), which the row catches.
+   * - F10
+     - The planned drift cases moved between process corners (ss_cold to ff_hot), which no die does, so FCLK at code 31 moved from 23.3 to 41.9 MHz mostly through process, and the premise that jitter falls by a quarter from -40 to 125 C came from the same comparison across dice.
+     - Moderate
+     - The drift cases keep the corner's process and res and cap corner and move only temperature and supply inside the run, -40 C at 1.62 V to 125 C at 1.98 V and back, at tt, ss and ff.
+     - ``make drift`` (see C1): the block runs keep the corner's process and res and cap corner and change only temperature and supply in the same ngspice process. Calibrated cold (-40 C, 1.62 V) and moved hot (125 C, 1.98 V), the ratio goes from 2.85 to 2.72 and tracking brings it to 2.91 at tt, 2.99 to 3.13 and back to 2.92 at ss, 2.97 to 2.43 and back to 2.87 at ff; calibrated hot and moved cold, 2.96 to 3.02 (3.01 after tracking) at tt, 2.91 to 2.74 (2.88) at ss, 2.97 to 3.27 (2.92) at ff. Every case ends inside 2 to 4, and trim moved by at most two codes. On one die the counted sigma moves by less than 3 % between the two ends (232 and 237 ns at tt), so most of the drift comes from the ring.
+

@@ -23,9 +23,9 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 5f4db2b, with shared/ beside it, an empty HOME and no other run of this project beside it. It took 37 min 16 s and 289.7 CPU minutes and ended SIGNOFF OPEN: every row that has a bench was met, and only the rows of the model, the logic sign-off bench and the flow, which are not built, are open (`signoff/pending`). signoff/noise_amp.toml passed whole in the same run (SIGNOFF PASS: DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit c172ab9, with shared/ beside it and an empty HOME. It took 79 min 56 s and 428.9 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all four planted faults were caught. Two other runs of this project shared the machine for part of that time (the recorded drift runs until about 17:35 and the seeded-period run at ff_cold throughout), so the wall time is longer than the machine alone gives. The CPU and wall aims are not met (`signoff/pending`, ci_time). signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
-The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". Every other figure is from the schematics.
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". The model rows come from the real-number model running the calibration RTL, with its parameters from block runs of the schematics at the same corner, and signoff labels them "on the schematic" too. The logic and flow rows come from Icarus and from the routed logic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,26 +41,28 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08402 | mA | tt code=31 | 0.08402 | 0.08402 | met on the schematic |
-| Jitter sigma over fast period after calibration, model | at least 2, at most 4 |  |  |  |  |  | not measured |
-| Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 |  |  |  |  |  | not measured |
-| Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 |  |  |  |  |  | not measured (stretch) |
-| Mean slow period of the model against the transistors | at most 3 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
+| Jitter sigma over fast period after calibration, model | at least 2, at most 4 | 2.8803 |  | ff_hot | 2.8803 | 2.9804 | met on the schematic |
+| Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 | 0.50267 |  | ss_cold | 0.49804 | 0.50267 | met on the schematic |
+| Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 | 0.0097854 |  | ss_hot | 8.4162e-05 | 0.0097854 | met on the schematic (stretch) |
+| Mean slow period of the model against the transistors | at most 3 | 0.39439 | % | ff_cold | 0.21718 | 0.39439 | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 | 0.4611 | ns | tt | 0.4611 | 0.4611 | met |
+| Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
+| Routing violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.674 | ns | ff_cold sample 11 | 55.674 | 87.123 | met on the schematic |
 | Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.65 | kHz | ss_hot sample 9 | 176.65 | 193.72 | met on the schematic |
 | Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.06 | kHz | ss_hot, 3sigma of 30 samples | 172.06 | 194.82 | met on the schematic |
 | Closed-loop peaking of the comparator's hysteresis current loop, vref to the resistor voltage, transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Slow edges scored after ready by the function rows, transistors and logic, bypass code 0 | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| FCLK 5 to 10 us into the first calibration trial against the fast oscillator at code 16, transistors and logic at tt | at most 3 | 0.6239 | % | tt | 0.6239 | 0.6239 | met on the schematic |
+| FCLK of the 32 trim codes rising with code in the model's block runs, transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot, 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot, every one equal to the sampler's output, with no strobe before ready. The supply current of 0.084 mA at code 31 is that of the transistors, averaged over the slow period after the hold release; the logic's share waits for the flow.
+Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot, 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready. With bypass low the model calibrates to a counted jitter of 2.88 to 2.98 fast periods and reaches ready 5.6 to 7.4 ms after enable (doc/datasheet.md has the settled codes). The supply current of 0.084 mA at code 31 is that of the analog transistors, averaged over the slow period after the hold release. The routed logic has 540 cells (5,405 um² of standard cells) and an estimated 0.286 mW at tt with FCLK at 33.7 MHz, the ring's code 31 at tt, which would add 0.16 mA at 1.8 V (flow bench). The lag-1 figure of 0.0098 at ss_hot is within the sampling spread of 2^17 bits: the same testbench with seeds 2 and 3 gives -0.0008 and -0.0027 (recorded runs below).
 
 ## Curves
 
-The plots are written by `doc/plots.py` from the sign-off run of commit b330de0, before the hysteresis loop and the drawn core, and have not been redrawn since (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`).
+The plots are written by `doc/plots.py` from the sign-off run of the CI of commit c172ab9 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`), and doc/datasheet.md shows them all: the triangle, the noise on Cint, FCLK per code, the calibration trajectory and the raw bits' statistics.
 
 ![Slow oscillator from enable at tt](doc/plots/slow_triangle_tt.png)
 
@@ -76,7 +78,7 @@ The noise amplifier core is drawn by `layout/noise_amp.tcl` from the kit's own d
 
 ## Use
 
-You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -107,7 +109,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.7 MHz at code 31 at tt (fast bench in the CI run of commit 883cf74). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.7 MHz at code 31 at tt (fast bench in the CI run of commit c172ab9). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
@@ -132,6 +134,8 @@ These runs are not part of CI, and their configurations are in `runs/`. The cros
 | Counted period against the spectrum, extracted core, ideal hold flops | `signoff sim runs/pwl.toml pwl --samples 0` (commit 2d2a05a, XSPICE hold flops, gear, 5 ns cap) | 241.3 against 238.7 ns (+1.1 %) at tt over 1994 periods and 195.5 against 192.2 ns (+1.7 %) at ff_cold over 1996 |
 | Where the counted period departs from the record | `python3 runs/pwl_analysis.py` on the folders of the ideal-flop run above | gain to the noise record 1.010 (tt) and 1.014 (ff_cold), uncorrelated residual 12.0 and 10.9 ns, lag-1 correlation of the counted periods 0.018 and 0.029 against 0.019 and 0.028 from the record alone; the ramp slope falls by 12 % along each up ramp and rises by 15 % along each down ramp |
 | Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` (commit 591c4a2) | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
+| Calibration moved across temperature and supply on one die | `make drift` (`signoff sim runs/drift.toml model --samples 0`, commit 0673b6c, FCLK over ten periods a code) | cold to hot: ratio 2.85, 2.72 after the move, 2.91 after tracking (tt); 2.99, 3.13, 2.92 (ss); 2.97, 2.43, 2.87 (ff). Hot to cold: 2.96, 3.02, 3.01 (tt); 2.91, 2.74, 2.88 (ss); 2.97, 3.27, 2.92 (ff). Every case inside 2 to 4, trim moved by at most two codes; 18 to 22 CPU minutes of block runs a corner |
+| Lag-1 autocorrelation of the model's bits at ss_hot against the seed | the CI run's ss_hot model testbench rerun with `+seed=2` and `+seed=3` (commit c172ab9) | -0.0008 and -0.0027 against 0.0098 with seed 1, so the stretch figure at ss_hot sits within the sampling spread of 2^17 bits (sigma 0.0028); ones fraction 0.4967 and 0.5007 |
 
 The jitter transients at the crossings still used trapezoidal steps, under which the transistor hold flops can lose their state (doc/failures.rst), so the crossing figures of fs and slope carry an error of a few percent. The earlier counted-period runs (commits 383deeb and 9c109f1) had the same fault and are replaced by the run above. There the noise record integrated over each period's own ramps gives 238.6 and 192.4 ns, within 0.1 % of the spectrum's period_sigma_ns, so the seed's sampling spread is not what separates them. The counted period follows the record with a gain of 1.010 to 1.014, because the ramp current varies by 12 to 15 % along each ramp with vint (the output conductance of the pump and the OTA on Cint), so a charge left on Cint turns into time with a weight that the constant-slope spectrum leaves out. The residual, 11 to 12 ns, adds 0.1 % in quadrature and is uncorrelated from one period to the next, and the counted periods carry no more lag-1 correlation than the record itself, so the Cc/Rb coupling carries no noise across periods. A transient holds no device noise, so comparator delay noise cannot enter this comparison. The model that draws its period noise from period_sigma_ns therefore reads the counted period 1.1 to 1.7 % low. The ideal hold flops of that run stand between two of the IP's blocks, which the specification does not allow; with the transistor flops the tt figure is the same (241.4 against 238.7 ns), and the ff_cold run at the 1 ns cap that they need (about 3.5 hours) is open in `signoff/pending` (pwl_ff_cold). The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
 
@@ -141,16 +145,20 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 
 | Bench | Runs in CI | CPU per run | CPU minutes |
 |---|---|---|---|
-| top, code 0 (tt, ss_cold, ff_hot) | 3 | 1235 s | 61.7 |
-| top, code 31 (tt), to one period after the hold release | 1 | 1189 s | 19.8 |
-| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 102 s | 59.7 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold), transistor hold flops at a 1 ns cap, stop on the 12th slow edge | 65 | 119 s | 128.8 |
-| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 11 s | 17.3 |
-| fast, code 0 (5 corners) | 5 | 22 s | 1.8 |
-| tia_loop, hyst_loop | 10 | under 1 s | 0.1 |
-| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, the Miller fault's five reruns, pytest and the logic testbench | | | about 1 |
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 1949 s | 97.5 |
+| top, code 31 (tt), to one period after the hold release | 1 | 1975 s | 32.9 |
+| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 150 s | 87.5 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), transistor hold flops at a 1 ns cap, stop on the 12th slow edge | 65 | 163 s | 176.1 |
+| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 14 s | 21.4 |
+| fast, code 0 (5 corners) | 5 | 31 s | 2.6 |
+| model (5 corners): block runs, the transistor oscillator beside them, then 2^17 bits in Icarus | 5 | 661 s | 55.1 |
+| trim_order (tt): top with bypass low to 10.3 us, the fast deck at code 16 beside it | 1 | 448 s | 7.5 |
+| flow (no corners): stock ORFS on two cores, then OpenSTA at four corners | 1 | 287 s wall | about 4.5 |
+| logic (no corners), tia_loop, hyst_loop | 11 | under 15 s | 0.3 |
+| faults: the Miller capacitor at five corners (tia_loop), the short trim mirror at five corners (model), the search (logic) | 11 | | about 36, of which the model's ngspice runs print 25.6 |
+| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the logic testbench | | | about 1 |
 
-The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit 5f4db2b, with all eight cores busy, where a run takes about a third longer than beside a few others. That CI took 37 min 16 s of wall time and 289.7 CPU minutes (`/usr/bin/time -v`: 17,289 s user and 93 s system). That is over the aim of 200 CPU minutes, before the model, the logic bench and the flow, and the item stays open in `signoff/pending` (ci_time). The jitter and slow benches' 100 transients of the slow oscillator need the 1 ns gear cap for the transistor hold flops; three attempts at a coarser step are recorded in runs/bench_time.md. Commit 883cf74, with ideal XSPICE hold flops in the jitter transient (since removed), took 18 min 12 s and 134.7 CPU minutes, and commit b42e2f8 23 min 0 s and 168.4.
+The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit c172ab9 (for the model bench, the CPU time that it prints for its two ngspice runs plus its Icarus run), with all eight cores busy and two other runs beside them, so each run took about half as long again as in the CI of commit 5f4db2b (the top run at code 0 1949 s against 1235 s). That CI took 79 min 56 s of wall time and 428.9 CPU minutes (`/usr/bin/time -v`: 25,595 s user and 136 s system), against the aims of 30 minutes and 200 CPU minutes, so a 2-core machine would need about three and a half hours. The item stays open in `signoff/pending` (ci_time). The jitter and slow benches' 100 transients of the slow oscillator need the 1 ns gear cap for the transistor hold flops, and three attempts at a coarser step are recorded in runs/bench_time.md. The model bench's block runs first took 335 s a corner with the slow blocks and the ring in one circuit, because every unpowered device was still evaluated at each of the ring's time points, and 178 s once the ring was sourced as a second circuit in the same process and measured over four FCLK periods a code. The model fault reruns that bench at all five corners. Commit 5f4db2b, before the model, the logic bench and the flow, took 37 min 16 s and 289.7 CPU minutes.
 
 ## Open items
 

@@ -1,0 +1,177 @@
+# davtrng datasheet
+
+davtrng is a true random number source for SKY130 (sky130A, 1.8 V devices) that draws its entropy from the thermal noise of resistors. A relaxation oscillator of about 200 kHz (SCLK) has its period jittered by the amplified noise of a res_high_po divider, and each rising SCLK edge samples a trimmed ring oscillator (FCLK). The sampled level is one raw bit. At start-up the control logic measures the jitter in FCLK cycles and trims the ring until the counted jitter is three FCLK periods, and after that it keeps the ratio between 2.5 and 3.5 periods while temperature and supply move.
+
+The raw bits are not post-processed. You should pass them through your own conditioning (the XOR decorrelator and the online health tests are not built yet, see Open items).
+
+Every figure below names its source and the run that made it:
+
+- **extracted**: transistors, with the drawn noise amplifier simulated from its extraction (capacitance only), the other cells as schematics with estimated wire loads;
+- **schematic**: transistors, every cell as a schematic with estimated wire loads;
+- **model**: the real-number model of the analog macro running the calibration RTL, with its parameters taken from block runs on transistors at the same corner;
+- **flow**: the control logic after the stock OpenROAD flow on sky130_fd_sc_hd.
+
+Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit c172ab9 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
+
+## Block diagram
+
+```
+            VREF ─┬──────────────┬──────────────┬─────────────┐
+                  │              │              │             │
+ R1/R2 divider ─▶ TIA (R3/R4≈100) ─▶ Cc/Rb ─▶ 5T OTA ──┐      │
+ (res_high_po)   two-stage Miller   high-pass     gm   │ i    │
+                                                       ▼      ▼
+ IBIAS ─▶ bias ─▶ charge pump ±Ich ──▶ Cint ──▶ hysteretic comparator ──▶ SCLK
+                       ▲  (cap_mim_m3_1)                                    │
+                       └──────────────── direction ◀────────────────────────┤
+                                                                            ▼
+ trim[4:0] ─▶ current-starved 5-stage ring ─▶ TSPC ÷2 ─▶ FCLK ──▶ D  sampler flop ─▶ raw
+                                                          │        (clocked by SCLK)
+                                                          ▼
+                                    davtrng_ctrl (FCLK domain)
+                                    bypass or calibration, ready, bit, strobe, trim
+```
+
+## Pins
+
+| Pin | Type | Direction | Range | Description |
+|---|---|---|---|---|
+| vdd | supply | in | 1.62 to 1.98 V | analog and logic supply |
+| vss | supply | in | 0 V | ground |
+| ibias | analog | in | 5 uA into an NMOS diode, about 0.6 to 0.9 V | bias current, from a source of 10 MOhm or more |
+| vref | analog | in | 0.90 V | reference of the triangle's centre and of every input pair, through at most 1 kOhm |
+| enable | digital | in | 0 to vdd | high runs the macro; low powers the analog blocks down, clamps Cint to vss and resets the logic asynchronously |
+| bypass | digital | in | 0 to vdd | high skips calibration and drives bypass_trim onto the ring. A change, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls, and no strobe comes until it rises again |
+| bypass_trim[4:0] | digital | in | 0 to vdd | trim code in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
+| bit | digital | out | 0 to vdd | raw bit, valid from strobe until the next strobe (bit_out in the RTL) |
+| strobe | digital | out | 0 to vdd | high for one FCLK cycle for each new bit, never before ready |
+| ready | digital | out | 0 to vdd | calibration finished, or bypass settled after four SCLK edges |
+| trim[4:0] | digital | out | 0 to vdd | trim code on the ring; tracking may step it by one code at a time after ready |
+| fclk | digital | out | 0 to vdd | fast clock; sample bit and strobe on its rising edge |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage vdd | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Bias current into ibias | | 5 | | uA |
+| Reference voltage vref | | 0.90 | | V |
+| Source resistance of vref | | | 1 | kOhm |
+
+## Electrical characteristics
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| **Slow oscillator** | | | | | | |
+| Slow-clock frequency, untrimmed | five corners | 177.1 | 205.2 | 231.2 | kHz | schematic |
+| Slow-clock frequency under mismatch | ss_hot, least of 30 samples; mean minus 3 sigma 172.06 | 176.65 |  | 193.72 | kHz | schematic |
+| First rising SCLK edge after enable | five corners | 9.36 | 11.04 | 13.18 | us | schematic |
+| Triangle window (upper minus lower trip point) | static DC sweeps, five corners | 0.285 | 0.289 | 0.291 | V | schematic (model block runs) |
+| Comparator delay at the triangle slope | upper and lower trip, five corners | 10.7 |  | 54.7 | ns | schematic (model block runs) |
+| Slow-clock jitter sigma, .noise estimate (specification's figure) | thermal, from fs upward, times sqrt 2, over the transient slope, five corners | 57.5 | 71.1 | 82.8 | ns | extracted |
+| Slow-clock jitter sigma under mismatch | ss_cold and ff_cold, 30 samples each | 55.67 |  | 87.12 | ns | extracted |
+| 1/f part of the jitter, reported apart | five corners | 1.44 | 2.03 | 2.94 | ns | extracted |
+| Counted period sigma (what the logic measures) | same spectrum, half-period weighting, five corners | 192.2 | 238.7 | 275.3 | ns | extracted |
+| Phase margin of the amplifier loop | real load, five corners | 71.7 | 72.4 | 74.5 | deg | extracted |
+| Amplifier closed-loop bandwidth | tap to tia_out, five corners | 799 | 1056 | 1288 | kHz | extracted |
+| OTA gm over pump current | five corners | 36.0 | 45.3 | 53.5 | 1/V | extracted |
+| **Fast oscillator** | | | | | | |
+| FCLK at code 0 | five corners | 5.61 | 7.78 | 8.88 | MHz | schematic |
+| FCLK at code 31 | five corners (specification: at most 125) | 23.26 | 33.75 | 41.76 | MHz | schematic |
+| FCLK duty cycle | codes 0 and 31, five corners | 49.880 | 49.988 | 50.005 | % | schematic |
+| FCLK duty cycle under mismatch | code 31, 30 samples at tt, ss_cold and ff_hot | 49.792 |  | 50.126 | % | schematic |
+| FCLK in the first calibration trial against the fast oscillator at code 16 | tt, bypass low |  | 0.62 |  | % | schematic with the logic |
+| **Whole circuit** | | | | | | |
+| Analog supply current | code 31, tt (specification: at most 0.6 mA) |  | 0.084 |  | mA | schematic |
+| Analog supply current | code 0, tt, ss_cold and ff_hot | 0.056 | 0.061 | 0.072 | mA | schematic |
+| Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.286 |  | mW | flow |
+| Slow edges after ready strobing exactly one correct bit | bypass code 0, eight scored edges, tt, ss_cold and ff_hot | 1 | 1 | 1 |  | schematic with the logic |
+| **Calibration** | | | | | | |
+| Counted jitter over FCLK period after calibration | 2^17 bits after ready, five corners (specification: 2 to 4) | 2.880 | 2.936 | 2.980 |  | model |
+| Ones fraction of the raw bits | 2^17 bits after ready (specification: 0.49 to 0.51) | 0.4980 | 0.4980 | 0.5027 |  | model |
+| Lag-1 autocorrelation magnitude of the raw bits | 2^17 bits after ready (stretch goal: at most 0.01) | 0.0001 | 0.0023 | 0.0098 |  | model |
+| Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.22 | 0.29 | 0.39 | % | model |
+| Enable to ready, calibrating | bypass low, five corners | 5.63 | 6.36 | 7.36 | ms | model |
+| **Control logic** | | | | | | |
+| Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.461 |  |  | ns | flow |
+| Hold slack | the same corners, 5 % derate | 0.098 |  |  | ns | flow |
+
+## Timing
+
+The macro starts when enable rises. The charge pump ramps Cint from vss and the first rising SCLK edge comes when the triangle reaches the upper trip point. The noise amplifier's output is held off Cint until the second rising SCLK edge, so the first periods are set by the pump alone, and the period settles within 0.6 % over the five periods after that release.
+
+| Event | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Enable to first rising SCLK edge | 9.36 | 11.04 | 13.18 | us | schematic |
+| Enable to ready, bypass high (four SCLK edges) | 22.5 | 25.8 | 30.5 | us | schematic with the logic, tt, ss_cold and ff_hot |
+| Enable to ready, calibrating (1297 SCLK periods) | 5.63 | 6.36 | 7.36 | ms | model |
+| Rising SCLK edge to strobe | 2 | | 3 | FCLK cycles | RTL |
+| Strobe width | 1 | 1 | 1 | FCLK cycles | RTL |
+
+The raw bit is FCLK's level at the rising SCLK edge, taken by a kit flip-flop inside the macro. SCLK passes a two-flop synchroniser in the FCLK domain, and the logic loads bit from raw on the FCLK cycle in which it detects the edge, when raw has been stable for at least two cycles. strobe is then high for exactly one FCLK cycle and bit holds its value until the next strobe, so you can sample both on any rising FCLK edge. At most one strobe comes per SCLK period, and none before ready.
+
+During calibration the logic tries codes 16, then 8 or 24, and so on down to the LSB. Each trial discards two SCLK periods and counts FCLK cycles over the next 257, so a trial lasts 259 SCLK periods and the search five trials. After ready, tracking evaluates a window every 256 SCLK periods and may move trim by one code, which changes FCLK by 3 to 6 % at the codes where calibration settles.
+
+## Settled trim code
+
+The search ends with the ring at the highest code whose window sum stays at or below three fast periods, and tracking then moves it to keep the window estimate between 2.5 and 3.5. The table gives, for each corner, the code at ready and at the end of the 2^17-bit record, and the ratio that the record counts.
+
+| Corner | Trim at ready | Trim at the end | Trim steps after ready | Mean FCLK over the record (MHz) | Counted period sigma (ns) | Ratio | Enable to ready (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 5 | 10 | 12.28 | 238.9 | 2.936 | 6.36 |
+| ss_cold | 8 | 8 | 6 | 10.76 | 273.9 | 2.950 | 7.36 |
+| ff_hot | 8 | 9 | 3 | 14.46 | 199.0 | 2.880 | 5.63 |
+| ss_hot | 6 | 7 | 3 | 10.81 | 275.4 | 2.980 | 7.11 |
+| ff_cold | 7 | 7 | 2 | 15.26 | 192.3 | 2.939 | 5.70 |
+
+Note that the model draws its period noise from the counted period sigma of the .noise spectrum. A seeded-noise transient of the transistor slow oscillator on the extracted core counts 1.1 % more at tt and 1.7 % more at ff_cold (README, recorded runs), because the ramp current varies along each ramp, so the ratio on silicon is expected that much above the model's.
+
+## Area and power
+
+| Part | Area | Power | Source |
+|---|---|---|---|
+| Noise amplifier core (drawn) | 162.9 by 215.3 um, 35,041 um2 | part of the analog supply current | layout |
+| Control logic | 540 cells, 5,405 um2 of standard cells | 0.286 mW at tt and FCLK 33.7 MHz | flow |
+| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW) | schematic |
+
+The logic is far above the plan's budget of about 150 cells, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
+
+## Curves
+
+The plots are written by `doc/plots.py` from the sign-off run named at the top.
+
+![Slow oscillator from enable at tt](plots/slow_triangle_tt.png)
+
+The triangle on Cint starts from vss after enable, and SCLK rises each time it reaches the upper trip point.
+
+![Noise on Cint](plots/vint_noise.png)
+
+The thermal noise on Cint of the open noise path peaks near the Cc/Rb high-pass corner and falls as the noise current integrates on Cint above it. The 1/f part, which the jitter figure leaves out, lies five to ten times lower from the slow-clock frequency upward.
+
+![FCLK per trim code](plots/fclk_codes.png)
+
+FCLK rises with code at every corner, from the model bench's block runs of the ring and divider.
+
+![Calibration and tracking at tt](plots/calibration_tt.png)
+
+The search tries five codes from 16 down, each over 259 SCLK periods, then tracking keeps the window estimate inside 2.5 to 3.5 fast periods. Each dot is one window's estimate (sum over 1.128 times 256).
+
+![Raw bits](plots/raw_bits.png)
+
+The ones fraction of 2^17 bits after calibration at each corner, and the autocorrelation at tt for lags 1 to 16 against three sampling sigmas (dotted).
+
+![Drawn noise amplifier core](plots/noise_amp_layout.png)
+
+## Open items
+
+The items below are open in `signoff/pending`, which the test command prints.
+
+| Item | State |
+|---|---|
+| XOR decorrelator on the raw bits | not built |
+| Online health tests of the raw bits | not built |
+| CI time | the clean-clone CI of commit c172ab9 took 79 min 56 s and 428.9 CPU minutes against aims of 30 minutes and 200 CPU minutes |
+| Counted period at ff_cold with the transistor hold flops | PWLSTATE |
+
+The analog blocks other than the noise amplifier core are not drawn, so their figures carry estimated wire loads only, and the macro's total area is not known yet.
