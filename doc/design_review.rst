@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault, or the part that will cover it once built. Rows F1 to F10 come from the later review of the first cut and of the plan for the work after it.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault. Rows F1 to F10 come from the later review of the first cut and of the plan for the work after it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The period that the logic counts integrates the noise current over two half periods of opposite sign, so for white noise its sigma is pi times the specification's estimate. A model fed with the estimate passes the calibrated ratio while the silicon ends at code 0 with a ratio near 5.
      - Serious
      - The jitter bench prints both the estimate and the period sigma from the same spectrum weighted by 4 sin^4(pi f / 2 fs) / (pi f)^2. The ring is ranged for the period figure (FCLK about 8 to 35 MHz at tt).
-     - ``tests/test_noise.py`` (white current into a capacitor: period sigma sqrt(S / 2 fs) / Ich, estimate 1/pi of it). The model rows use period_sigma_ns once the model is built. The seeded PWL transient on the extracted core over about 2000 periods (commit 2d2a05a) counts 241.3 ns against 238.7 ns at tt and 195.5 against 192.2 ns at ff_cold (see F4).
+     - ``tests/test_noise.py`` (white current into a capacitor: period sigma sqrt(S / 2 fs) / Ich, estimate 1/pi of it). The model bench draws its period noise from the same weighted spectrum, computed from its block runs, and the model rows hold the calibrated ratio at 2.88 to 2.98 in the CI of commit c172ab9. The seeded PWL transient on the extracted core over about 2000 periods (commit 2d2a05a) counts 241.3 ns against 238.7 ns at tt and 195.5 against 192.2 ns at ff_cold (see F4).
    * - R3
      - At ff_hot the OTA's gm/Ich, the amplifier bandwidth and the Cc/Rb high-pass all move against the jitter, and the estimate falls to 33 to 40 ns, 30 ns after extraction.
      - Serious
