@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
      - ``benches/jitter_pwl.py`` now integrates its own noise record over each period's two ramps, with the up and down currents apart, so that the seed's sampling spread and the ramp asymmetry separate from the circuit. The first rerun found the 4 % and more to come from the hold flops, which lost their state under the long run's trapezoidal steps and cut the OTA off from vint for whole periods (see doc/failures.rst). A long run with ideal XSPICE hold flops under gear with a 5 ns cap (commit 2d2a05a) counts, on the extracted core, 241.3 against 238.7 ns at tt (+1.1 %) and 195.5 against 192.2 ns at ff_cold (+1.7 %). The record alone gives the spectrum's figure within 0.1 %, so the excess is the circuit's: a gain of 1.010 and 1.014 on the record, because the ramp current varies by 12 to 15 % along each ramp with vint, and an uncorrelated residual of 11 to 12 ns. The counted periods carry no more lag-1 correlation than the record (0.018 and 0.029 against 0.019 and 0.028), so the Cc/Rb coupling carries no noise across periods, and comparator delay noise has no part in a transient.
-     - Recorded runs ``signoff sim runs/pwl.toml pwl --samples 0`` at tt and ff_cold (commit 2d2a05a) and ``runs/pwl_analysis.py`` on their folders, in the README's table of recorded runs. Ideal flops are not allowed in the IP, so the run was repeated with the transistor flops (commit 0614489): the same 241.4 against 238.7 ns at tt, but at ff_cold the flops lost their state under that run's 5 ns cap, and the run at the 1 ns cap they need is open in ``signoff/pending`` (pwl_ff_cold). The model must take the counted period as 1.1 to 1.7 % above period_sigma_ns, or carry the measured gain.
+     - Recorded runs ``signoff sim runs/pwl.toml pwl --samples 0`` at tt and ff_cold (commit 2d2a05a) and ``runs/pwl_analysis.py`` on their folders, in the README's table of recorded runs. Ideal flops are not allowed in the IP, so the run was repeated with the transistor flops (commit 0614489): the same 241.4 against 238.7 ns at tt, but at ff_cold the flops lost their state under that run's 5 ns cap, and the run at the 1 ns cap they need (commit 7ecd2e6) counts 195.4 against 192.2 ns (+1.7 %) over 1996 periods, as with the ideal flops. The model must take the counted period as 1.1 to 1.7 % above period_sigma_ns, or carry the measured gain.
    * - F5
      - The slow clock ran at 154.3 kHz at ss_hot, and 30 samples there gave a mean minus three sigma of 149.6 kHz, because the hysteresis was a bench current across res_high_po and the clock followed R times C.
      - Serious

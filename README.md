@@ -131,13 +131,14 @@ These runs are not part of CI, and their configurations are in `runs/`. The cros
 | Jitter at the crossings | `signoff sim runs/crossings.toml jitter --samples 0` | estimate 58.2 to 81.4 ns, counted period 199 to 269 ns, loop bandwidth 876 to 1453 kHz |
 | Fast oscillator at the crossings | `signoff sim runs/crossings.toml fast --at code=0,31 --samples 0` | duty 49.88 to 50.01 %, FCLK 4.55 MHz (code 0, ff_hot_high_rc) to 43.2 MHz (code 31, ss_hot_low_rc) |
 | Counted period against the spectrum, extracted core, transistor hold flops | `signoff sim runs/pwl.toml pwl --samples 0` (commit 0614489, gear, chgtol 1e-16, 5 ns cap) | 241.4 against 238.7 ns (+1.1 %) at tt over 1993 periods; at ff_cold the hold flops lost their state from 64.7 us and the run failed |
+| Counted period against the spectrum at ff_cold, extracted core, transistor hold flops at the 1 ns cap | `signoff sim runs/pwl.toml pwl --corner ff_cold --samples 0` (commit 7ecd2e6, gear, 1 ns cap, one core, 4 h 38 min) | 195.4 against 192.2 ns (+1.7 %) over 1996 periods, gain to the noise record 1.015, uncorrelated residual 10.8 ns, the same as with ideal hold flops |
 | Counted period against the spectrum, extracted core, ideal hold flops | `signoff sim runs/pwl.toml pwl --samples 0` (commit 2d2a05a, XSPICE hold flops, gear, 5 ns cap) | 241.3 against 238.7 ns (+1.1 %) at tt over 1994 periods and 195.5 against 192.2 ns (+1.7 %) at ff_cold over 1996 |
 | Where the counted period departs from the record | `python3 runs/pwl_analysis.py` on the folders of the ideal-flop run above | gain to the noise record 1.010 (tt) and 1.014 (ff_cold), uncorrelated residual 12.0 and 10.9 ns, lag-1 correlation of the counted periods 0.018 and 0.029 against 0.019 and 0.028 from the record alone; the ramp slope falls by 12 % along each up ramp and rises by 15 % along each down ramp |
 | Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` (commit 591c4a2) | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
 | Calibration moved across temperature and supply on one die | `make drift` (`signoff sim runs/drift.toml model --samples 0`, commit 0673b6c, FCLK over ten periods a code) | cold to hot: ratio 2.85, 2.72 after the move, 2.91 after tracking (tt); 2.99, 3.13, 2.92 (ss); 2.97, 2.43, 2.87 (ff). Hot to cold: 2.96, 3.02, 3.01 (tt); 2.91, 2.74, 2.88 (ss); 2.97, 3.27, 2.92 (ff). Every case inside 2 to 4, trim moved by at most two codes; 18 to 22 CPU minutes of block runs a corner |
 | Lag-1 autocorrelation of the model's bits at ss_hot against the seed | the CI run's ss_hot model testbench rerun with `+seed=2` and `+seed=3` (commit c172ab9) | -0.0008 and -0.0027 against 0.0098 with seed 1, so the stretch figure at ss_hot sits within the sampling spread of 2^17 bits (sigma 0.0028); ones fraction 0.4967 and 0.5007 |
 
-The jitter transients at the crossings still used trapezoidal steps, under which the transistor hold flops can lose their state (doc/failures.rst), so the crossing figures of fs and slope carry an error of a few percent. The earlier counted-period runs (commits 383deeb and 9c109f1) had the same fault and are replaced by the run above. There the noise record integrated over each period's own ramps gives 238.6 and 192.4 ns, within 0.1 % of the spectrum's period_sigma_ns, so the seed's sampling spread is not what separates them. The counted period follows the record with a gain of 1.010 to 1.014, because the ramp current varies by 12 to 15 % along each ramp with vint (the output conductance of the pump and the OTA on Cint), so a charge left on Cint turns into time with a weight that the constant-slope spectrum leaves out. The residual, 11 to 12 ns, adds 0.1 % in quadrature and is uncorrelated from one period to the next, and the counted periods carry no more lag-1 correlation than the record itself, so the Cc/Rb coupling carries no noise across periods. A transient holds no device noise, so comparator delay noise cannot enter this comparison. The model that draws its period noise from period_sigma_ns therefore reads the counted period 1.1 to 1.7 % low. The ideal hold flops of that run stand between two of the IP's blocks, which the specification does not allow; with the transistor flops the tt figure is the same (241.4 against 238.7 ns), and the ff_cold run at the 1 ns cap that they need (about 3.5 hours) is open in `signoff/pending` (pwl_ff_cold). The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
+The jitter transients at the crossings still used trapezoidal steps, under which the transistor hold flops can lose their state (doc/failures.rst), so the crossing figures of fs and slope carry an error of a few percent. The earlier counted-period runs (commits 383deeb and 9c109f1) had the same fault and are replaced by the run above. There the noise record integrated over each period's own ramps gives 238.6 and 192.4 ns, within 0.1 % of the spectrum's period_sigma_ns, so the seed's sampling spread is not what separates them. The counted period follows the record with a gain of 1.010 to 1.014, because the ramp current varies by 12 to 15 % along each ramp with vint (the output conductance of the pump and the OTA on Cint), so a charge left on Cint turns into time with a weight that the constant-slope spectrum leaves out. The residual, 11 to 12 ns, adds 0.1 % in quadrature and is uncorrelated from one period to the next, and the counted periods carry no more lag-1 correlation than the record itself, so the Cc/Rb coupling carries no noise across periods. A transient holds no device noise, so comparator delay noise cannot enter this comparison. The model that draws its period noise from period_sigma_ns therefore reads the counted period 1.1 to 1.7 % low. The ideal hold flops of that run stand between two of the IP's blocks, which the specification does not allow; with the transistor flops the tt figure is the same (241.4 against 238.7 ns), and at ff_cold the run at the 1 ns cap that they need gives 195.4 against 192.2 ns (+1.7 %), as the ideal flops did. The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
 
 ## Run times
 

@@ -172,6 +172,5 @@ The items below are open in `signoff/pending`, which the test command prints.
 | XOR decorrelator on the raw bits | not built |
 | Online health tests of the raw bits | not built |
 | CI time | the clean-clone CI of commit c172ab9 took 79 min 56 s and 428.9 CPU minutes against aims of 30 minutes and 200 CPU minutes |
-| Counted period at ff_cold with the transistor hold flops | the seeded-noise transient at the 1 ns cap (about 3.5 hours) is not recorded yet; tt counts 1.1 % above the spectrum and ff_cold, with ideal hold flops, 1.7 % |
 
 The analog blocks other than the noise amplifier core are not drawn, so their figures carry estimated wire loads only, and the macro's total area is not known yet.
