@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas.noise import jitter_estimate, period_sigma  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
+from meas.run import RunError, run_decks  # noqa: E402
 from meas.wave import edges  # noqa: E402
 
 VREF = 0.9
@@ -41,11 +41,6 @@ TRAN_STOP = 110e-6
 CELL_PREFIXES = ("xbias.", "xamp.", "xpump.", "xcomp.")
 AMPLIFIER = ("xamp", "noise_amp")
 DIVIDER_NET = "tap"
-FAILURE_PATTERNS = re.compile(
-    r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"gmin stepping failed|source stepping failed|no such vector|cannot open|not found",
-    re.IGNORECASE | re.MULTILINE)
-
 
 class BenchError(RuntimeError):
     pass
@@ -181,28 +176,6 @@ def noise_deck(work, header, netlist, vdd):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_decks(work, decks):
-    jobs = []
-    for name, text in decks.items():
-        deck = work / f"{name}.sp"
-        deck.write_text(text)
-        log(f"running {deck.name}")
-        handle = open(work / f"{name}.log", "w")
-        jobs.append((name, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work,
-                                                    stdout=handle, stderr=subprocess.STDOUT)))
-    outputs = {}
-    for name, handle, process in jobs:
-        code = process.wait()
-        handle.close()
-        text = (work / f"{name}.log").read_text(errors="replace")
-        failure = FAILURE_PATTERNS.search(text)
-        if code != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {code}"
-            raise BenchError(f"ngspice run {name} failed ({reason}), see {work / (name + '.log')}")
-        outputs[name] = text
-    return outputs
 
 
 def echoed(text, name):
@@ -373,10 +346,10 @@ def main():
         raise BenchError("spice/slow_osc.spice is missing")
 
     # run the transient and the noise decks side by side
-    outputs = run_decks(work, {
+    runs = run_decks(work, {
         "tran": transient_deck(work, header, netlist, vdd),
         "noise": noise_deck(work, header, netlist, vdd),
-    })
+    }, progress=log)
 
     # slow-clock frequency and triangle slope
     log("reading the transient")
@@ -384,7 +357,7 @@ def main():
     log(f"{periods} periods measured")
 
     # operating point
-    noise_log = outputs["noise"]
+    noise_log = runs["noise"].log
     tia_offset_mv = echoed(noise_log, "op_tia_offset_mv")
     current_up = echoed(noise_log, "op_current_up")
     current_down = echoed(noise_log, "op_current_down")
@@ -446,6 +419,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RawFileError, ValueError, OSError) as error:
+    except (BenchError, RunError, RawFileError, ValueError, OSError) as error:
         print(f"jitter: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas.noise import period_sigma, realised_periods  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
+from meas.run import RunError, run_decks  # noqa: E402
 from meas.wave import edges  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("jitter", ROOT / "benches" / "jitter.py")
@@ -95,13 +96,13 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # spectrum, slope and frequency as the jitter bench takes them
-    outputs = jitter.run_decks(work, {
+    runs = run_decks(work, {
         "tran": jitter.transient_deck(work, header, netlist, vdd),
         "noise": jitter.noise_deck(work, header, netlist, vdd),
-    })
+    }, progress=log)
     fs, slope, _ = jitter.transient_figures(work / "tran.raw")
-    current_up = jitter.echoed(outputs["noise"], "op_current_up")
-    current_down = jitter.echoed(outputs["noise"], "op_current_down")
+    current_up = jitter.echoed(runs["noise"].log, "op_current_up")
+    current_down = jitter.echoed(runs["noise"].log, "op_current_down")
     ich = 0.5 * (current_up - current_down)
     if current_up <= 0 or current_down >= 0:
         raise jitter.BenchError(f"ramp currents from the operating points have the wrong sign ({current_up:g}, {current_down:g} A)")
@@ -119,7 +120,7 @@ def main():
     log(f"{time.size} noise samples, rms {np.std(current) * 1e9:.2f} nA, running {stop * 1e3:.2f} ms")
 
     # long transient
-    jitter.run_decks(work, {"long": long_deck(work, header, netlist, vdd, stop, source)})
+    run_decks(work, {"long": long_deck(work, header, netlist, vdd, stop, source)}, progress=log)
     long_plot = read_raw(work / "long.raw")[0]
     t = np.real(long_plot["time"])
     sclk = np.real(long_plot["v(sclk)"])
@@ -156,6 +157,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (jitter.BenchError, RawFileError, ValueError, OSError) as error:
+    except (jitter.BenchError, RunError, RawFileError, ValueError, OSError) as error:
         print(f"jitter_pwl: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jitter import (FAILURE_PATTERNS, STEP_OPTIONS, TRAN_CAP, VREF, WINDOW_FRACTION,  # noqa: E402
+from jitter import (STEP_OPTIONS, TRAN_CAP, VREF, WINDOW_FRACTION,  # noqa: E402
                     BenchError, check_hold, common_lines, contributions, environment, spectral_plot)
 from meas import bits  # noqa: E402
 from meas.noise import period_sigma  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
+from meas.run import RunError, run_decks  # noqa: E402
 from meas.triangle import triangle_cycles, triangle_period, trip_point, window_slope  # noqa: E402
 from meas.wave import WaveformError, duty, edges, frequency  # noqa: E402
 
@@ -340,42 +341,6 @@ def oscillator_deck(work, header, netlist, vdd):
 
 # Runs
 
-def run_ngspice(work, decks):
-    """Run the decks side by side and return each log and its CPU seconds."""
-    jobs = {}
-    for name, text in decks.items():
-        deck = work / f"{name}.sp"
-        deck.write_text(text)
-        log(f"running {deck.name}")
-        handle = open(work / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-        jobs[process.pid] = (name, handle)
-
-    # Collect each child's own CPU time as it ends
-    results = {}
-    while jobs:
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in jobs:
-            continue
-        name, handle = jobs.pop(pid)
-        handle.close()
-        code = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
-        log(f"{name} ended after {cpu:.1f} s of CPU")
-        results[name] = (code, cpu)
-
-    outputs = {}
-    for name, (code, cpu) in results.items():
-        text = (work / f"{name}.log").read_text(errors="replace")
-        failure = FAILURE_PATTERNS.search(text)
-        messages = re.findall(r"^model: error: .*$", text, re.MULTILINE)
-        if code != 0 or failure or messages:
-            reason = messages[0] if messages else (failure.group(0).strip() if failure else f"exit code {code}")
-            raise BenchError(f"ngspice run {name} failed ({reason}), see {work / (name + '.log')}")
-        outputs[name] = (text, cpu)
-    return outputs
-
-
 def first_plot(path):
     plots = read_raw(path)
     if len(plots) != 1:
@@ -546,12 +511,12 @@ def main():
 
     # Block runs beside the transistor oscillator
     (work / "fast.cir").write_text(fast_circuit(header, netlist, vdd))
-    outputs = run_ngspice(work, {
+    runs = run_decks(work, {
         "blocks": blocks_deck(work, header, netlist, vdd, conditions),
         "oscillator": oscillator_deck(work, header, netlist, vdd),
-    })
-    block_cpu = outputs["blocks"][1]
-    oscillator_cpu = outputs["oscillator"][1]
+    }, messages=re.compile(r"^model: error: .*$", re.MULTILINE), progress=log)
+    block_cpu = runs["blocks"].cpu
+    oscillator_cpu = runs["oscillator"].cpu
 
     # Parameters of each condition
     parameter_sets = {}
@@ -633,6 +598,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RawFileError, WaveformError, ValueError, OSError) as error:
+    except (BenchError, RunError, RawFileError, WaveformError, ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)

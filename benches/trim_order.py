@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
+from meas.run import FAILURE_PATTERNS, RunError, run_decks  # noqa: E402
 from meas.wave import WaveformError, edges  # noqa: E402
 
 # The logic starts its search at code 16 as the enable pulse of the top bench
@@ -23,10 +23,7 @@ WINDOW = (5e-6, 10e-6)
 TRIAL_CODE = 16
 # The top deck's operating point gives up on dynamic gmin stepping and
 # completes with true gmin stepping, so that warning is no failure here
-FAILURE_PATTERNS = re.compile(
-    r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"source stepping failed|no such vector|cannot open|not found",
-    re.IGNORECASE | re.MULTILINE)
+TOP_FAILURES = re.compile(FAILURE_PATTERNS.pattern.replace("gmin stepping failed|", ""), FAILURE_PATTERNS.flags)
 
 
 class BenchError(RuntimeError):
@@ -70,27 +67,6 @@ def fast_deck(work, header, netlist):
     return f"* {title} (trim order run)\n.include {header}\n.include {netlist}\n{body}"
 
 
-def run_decks(work, decks):
-    jobs = []
-    for name, text in decks.items():
-        deck = work / f"{name}.sp"
-        deck.write_text(text)
-        log(f"running {deck.name}")
-        handle = open(work / f"{name}.log", "w")
-        jobs.append((name, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work,
-                                                    stdout=handle, stderr=subprocess.STDOUT)))
-    for name, handle, process in jobs:
-        code = process.wait()
-        handle.close()
-        text = (work / f"{name}.log").read_text(errors="replace")
-        failure = FAILURE_PATTERNS.search(text)
-        if code != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {code}"
-            raise BenchError(f"ngspice run {name} failed ({reason}), see {work / (name + '.log')}")
-        if name == "top" and "top run done" not in text:
-            raise BenchError(f"the top run did not finish, see {work / 'top.log'}")
-
-
 def window_frequency(time, signal, level, start, stop):
     """Mean frequency over the whole periods between start and stop."""
     rise = edges(time, signal, level, rising=True)
@@ -126,7 +102,8 @@ def main():
         raise BenchError("build/logic/davtrng_ctrl.vvp is missing, run make cosim")
 
     # Run the whole circuit and the fast oscillator side by side
-    run_decks(work, {"top": top_deck(work, header, netlist), "fast": fast_deck(work, header, netlist)})
+    run_decks(work, {"top": top_deck(work, header, netlist), "fast": fast_deck(work, header, netlist)},
+              failures=TOP_FAILURES, ends={"top": "top run done"}, progress=log)
     level = 0.5 * vdd
 
     # Read FCLK in the window of the first trial
@@ -157,6 +134,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RawFileError, WaveformError, ValueError, OSError) as error:
+    except (BenchError, RunError, RawFileError, WaveformError, ValueError, OSError) as error:
         print(f"trim_order: error: {error}", file=sys.stderr)
         sys.exit(1)
