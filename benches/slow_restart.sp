@@ -29,11 +29,9 @@ vsync sync_d 0 0
 cwire_sclk sclk 0 10f
 
 .save v(vdd) v(enable) v(sclk) v(xslow.vint) v(xslow.hold)
-* Use gear, reltol 1e-4 and a 1 ns step cap. With 2 ns steps or reltol 1e-3
-* the dfrbp_1 latches lose their state across an sclk edge in simulation,
-* so the hold release misses, skips or undoes an edge.
-.options method=gear reltol=1e-4
-.tran 1n 80u 0 1n
+* Use the slow bench's step settings
+.options method=gear reltol=1e-4 chgtol=1e-16
+.tran 1n 80u 0 5n
 
 .control
 set num_threads=1
