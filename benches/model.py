@@ -62,6 +62,8 @@ MODEL_SEED = 1
 MODEL_BITS = 131072
 DRIFT_BITS = 32768
 DRIFT_AFTER = 4096
+# The model refuses a parameter file without this last line
+PARAMETERS_END = "end"
 MODEL_SOURCES = ("rtl/davtrng_ctrl.sv", "model/davtrng_macro.sv", "model/tb/davtrng_model_tb.sv")
 
 
@@ -436,6 +438,7 @@ def block_parameters(work, tag, level):
 def write_parameters(path, params, title):
     lines = [f"# {title}"]
     lines += [f"{name} {value:.9g}" for name, value in params.items()]
+    lines.append(PARAMETERS_END)
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -65,11 +65,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 
 
 def read_parameters(path):
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[-1].strip() != "end":
+        raise SystemExit(f"{path} has no end line and may be cut short")
     values = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
+    for line in lines[:-1]:
+        name, value = line.split()
+        values[name] = float(value)
     return values
 
 

@@ -118,16 +118,26 @@ module davtrng_macro (
         string name;
         real value;
         bit [8 + 2 * CODES - 1:0] seen;
+        bit ended;
 
         file = $fopen(path, "r");
         if (file == 0) fail($sformatf("cannot open parameter file %s", path));
         seen = '0;
+        ended = 1'b0;
         line_number = 0;
         while ($fgets(line, file) != 0) begin
             line_number++;
             if (line.len() > 0 && line.substr(0, 0) == "#") continue;
             fields = $sscanf(line, "%s %f", name, value);
             if (fields <= 0) continue;
+            if (ended) fail($sformatf("%s line %0d follows the end line", path, line_number));
+
+            // Require the end line after the values. A file cut short can
+            // still hold every name, with its last value cut to fewer digits.
+            if (fields == 1 && name == "end") begin
+                ended = 1'b1;
+                continue;
+            end
             if (fields != 2) fail($sformatf("%s line %0d is not a name and a value", path, line_number));
             if      (name == "vth_high")     begin vth_high = value;     seen[0] = 1'b1; end
             else if (name == "vth_low")      begin vth_low = value;      seen[1] = 1'b1; end
@@ -150,6 +160,7 @@ module davtrng_macro (
             end
         end
         $fclose(file);
+        if (!ended) fail($sformatf("%s has no end line and may be cut short", path));
 
         // Check that every name came and that the values make a triangle
         for (int index = 0; index < 8 + 2 * CODES; index++)

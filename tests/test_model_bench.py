@@ -3,7 +3,11 @@
 import importlib.util
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "model.py"
+CASE = ROOT / "tests" / "cases" / "model_timing.params"
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
@@ -31,8 +35,9 @@ def test_parameter_file_holds_every_name(tmp_path):
     model.write_parameters(path, params, "test set")
     lines = path.read_text().splitlines()
     assert lines[0].startswith("#")
+    assert lines[-1] == model.PARAMETERS_END
     read = {}
-    for line in lines[1:]:
+    for line in lines[1:-1]:
         name, value = line.split()
         read[name] = float(value)
     assert read == params
@@ -60,3 +65,49 @@ def test_drift_conditions_move_temperature_and_supply(tmp_path):
     assert "option temp=125" in lines
     assert "alter vdd dc = 1.98" in lines
     assert not any(line.startswith("option temp") for line in model.slow_control(tmp_path, "corner", 1.8, None))
+
+
+@pytest.fixture(scope="module")
+def model_work(tmp_path_factory):
+    work = tmp_path_factory.mktemp("model")
+    print("compiling the model testbench")
+    model.compile_model(work)
+    return work
+
+
+def test_every_case_file_ends_with_the_end_line():
+    cases = sorted((ROOT / "tests" / "cases").glob("*.params"))
+    assert cases
+    for path in cases:
+        assert path.read_text().splitlines()[-1] == model.PARAMETERS_END, path.name
+
+
+def test_whole_case_file_runs(model_work):
+    figures, _ = model.run_model(model_work, "whole", CASE, 64)
+    print(f"whole case: {figures}")
+    assert figures["bits_recorded"] == 64
+
+
+def test_cut_parameter_file_fails_the_model_run(model_work):
+    text = CASE.read_text()
+    assert text.endswith("\nend\n")
+    body = text[:-len("end\n")]
+    cuts = {
+        # every name present, end line lost
+        "no_end": body,
+        # last value cut from 0.5 to 0.
+        "cut_value": body[:-2],
+    }
+    for name, cut in cuts.items():
+        path = model_work / f"{name}.params"
+        path.write_text(cut)
+        print(f"running the model on {path.name}")
+        with pytest.raises(model.BenchError, match="no end line"):
+            model.run_model(model_work, name, path, 64)
+
+
+def test_values_after_the_end_line_fail_the_model_run(model_work):
+    path = model_work / "after_end.params"
+    path.write_text(CASE.read_text() + "vth_high 1.2\n")
+    with pytest.raises(model.BenchError, match="follows the end line"):
+        model.run_model(model_work, "after_end", path, 64)
