@@ -16,14 +16,28 @@ fast oscillator duty and frequency
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vbench vdd_bench 0 {vdd}
 
-* bias current with its source resistance
-iib vdd ib_ring 5u
-rib vdd ib_ring 10meg
+* bias current through its source resistance from the bench supply
+ibias_src vdd_bench ibias 5u
+rbias_src vdd_bench ibias 10meg
 
 * enable edge through a kit buffer
 ven en_src 0 pwl(0 0 5n 0 7n {vdd})
 xben en_src vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
+
+* Enable the bias cell from the operating point, so that the ring starts on
+* a settled bias as it runs in operation. With one enable for both, the ring
+* starts about 1 us after enable and FCLK at code 31 then creeps for another
+* 0.7 us (runs/bench_sources.md), longer than the thirteen periods measured.
+vben_bias bias_en_src 0 {vdd}
+xben_bias bias_en_src vss vss vdd vdd bias_enable sky130_fd_sc_hd__buf_2
+
+* ring bias from the bias cell, slow-block input diodes on its other outputs
+xbias vdd vss ibias bias_enable ib_amp ib_pump ib_comp ib_ring bias
+xdiode_amp ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode_pump ib_pump ib_pump vss vss sky130_fd_pr__nfet_01v8 L=16 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode_comp ib_comp ib_comp vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * trim bits through kit buffers
 vt0 t0_src 0 {b0*vdd}

@@ -39,6 +39,16 @@ STEP_OPTIONS = (
 # after the enable at 1 us and a 150 kHz clock, the limits, reach it by 105 us
 TRAN_STOP = 110e-6
 CELL_PREFIXES = ("xbias.", "xamp.", "xpump.", "xcomp.")
+# The diode on the unused ring bias and the sclk loads outside slow_osc, as in the slow bench
+RING_LOAD = ("Xring_load ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 "
+             "pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1")
+SCLK_LOADS = (
+    "Xsampler sclk fclk_tie vss vss vdd_bench vdd_bench raw sky130_fd_sc_hd__dfxtp_1",
+    "Xlogic sclk sync_d vss vss vdd_bench vdd_bench sync_q sky130_fd_sc_hd__dfxtp_1",
+    "Vfclk fclk_tie 0 0",
+    "Vsync sync_d 0 0",
+    "Cwire_sclk_out sclk vss 10f",
+)
 AMPLIFIER = ("xamp", "noise_amp")
 DIVIDER_NET = "tap"
 
@@ -71,14 +81,53 @@ def common_lines(title, header, netlist, vdd):
         "* supplies and bench sources",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
+        f"Vbench vdd_bench 0 {vdd}",
         f"Vref_src vref_src 0 {VREF} ac 1",
         "Rref vref_src vref 1k",
-        "Iibias vdd ibias 5u",
-        "Ribias vdd ibias 10meg",
+        "Iibias vdd_bench ibias 5u",
+        "Ribias vdd_bench ibias 10meg",
         "",
-        "* bias with the unused ring output loaded",
+        "* enable from the deck's enable_drive through a kit buffer on the bench supply",
+        "Xenable enable_drive vss vss vdd_bench vdd_bench enable sky130_fd_sc_hd__buf_2",
+        "",
+        "* bias with a diode on the unused ring output",
         "Xbias vdd vss ibias enable ib_amp ib_pump ib_comp ib_ring bias",
-        "Rring ib_ring 0 100k",
+        RING_LOAD,
+    ]
+
+
+def split_block_lines():
+    """Noise path, pump and comparator of slow_osc placed apart, hold and loads as in slow_osc.
+
+    The deck drives dn itself.
+    """
+    return [
+        "* hold through a kit buffer",
+        "Vhold hold_drive 0 0",
+        "Xhold hold_drive vss vss vdd vdd hold sky130_fd_sc_hd__buf_2",
+        "",
+        "* noise path, pump steered by the bench, comparator on vint",
+        "Xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp",
+        "Xpump vdd vss ib_pump dn enable vint chargepump",
+        "Xcomp vdd vss ib_comp vref vint comp_out enable comparator",
+        "",
+        "* comparator load of slow_osc: the pump's direction input and the sclk buffer",
+        "Xload_pump vdd vss load_bias comp_out enable load_vint chargepump",
+        "Rload_bias vdd load_bias 10meg",
+        f"Vload_vint load_vint 0 {VREF}",
+        "Xsbuf comp_out vss vss vdd vdd sclk sky130_fd_sc_hd__buf_2",
+        "",
+        "* sclk loads: both hold flops, the sampler and the logic's first flop",
+        "Xhold1 sclk vdd enable vss vss vdd vdd first first_n sky130_fd_sc_hd__dfrbp_1",
+        "Xhold2 sclk first enable vss vss vdd vdd second hold_n sky130_fd_sc_hd__dfrbp_1",
+        *SCLK_LOADS,
+        "",
+        "* wire loads of slow_osc",
+        "Cwire_vint vint vss 5f",
+        "Cwire_dir comp_out vss 5f",
+        "Cwire_tia tia_out vss 3f",
+        "Cwire_hold hold vss 3f",
+        "Cwire_osc_sclk sclk vss 5f",
     ]
 
 
@@ -98,9 +147,11 @@ def transient_deck(work, header, netlist, vdd):
     counter = [f"aedge{k} {'d_high' if k == 1 else f'd_edge{k - 1}'} d_count_clk NULL NULL d_edge{k} NULL edge_flop"
                for k in range(1, STOP_EDGE + 1)]
     lines += [
-        f"Venable enable 0 pwl(0 0 1u 0 1.005u {vdd})",
+        f"Venable enable_drive 0 pwl(0 0 1u 0 1.005u {vdd})",
         "Xslow vdd vss vref enable ib_amp ib_pump ib_comp sclk slow_osc",
-        "Csclk sclk 0 10f",
+        "",
+        "* sclk loads: the sampler and the logic's first flop",
+        *SCLK_LOADS,
         "",
         f"* Count {STOP_EDGE} rising sclk edges for the stop below: the hold release on",
         "* the second, the settling after it, then the periods and ramps that are measured",
@@ -130,15 +181,13 @@ def transient_deck(work, header, netlist, vdd):
 def noise_deck(work, header, netlist, vdd):
     lines = common_lines("jitter noise: open noise path held at vref", header, netlist, vdd)
     lines += [
-        f"Venable enable 0 {vdd}",
-        "Vhold hold 0 0",
-        "Vdn dn 0 0",
+        f"Venable enable_drive 0 {vdd}",
         "",
-        "* noise path, pump sourcing, comparator input as load",
-        "Xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp",
-        "Xpump vdd vss ib_pump dn enable vint chargepump",
-        "Xcomp vdd vss ib_comp vref vint comp_out enable comparator",
-        "Ccomp_out comp_out 0 5f",
+        "* pump direction through a kit buffer, sourcing at first",
+        "Vdn dn_drive 0 0",
+        "Xdn dn_drive vss vss vdd vdd dn sky130_fd_sc_hd__buf_2",
+        "",
+        *split_block_lines(),
         ".nodeset v(comp_out)=0",
         "",
         "* hold vint at the triangle centre",

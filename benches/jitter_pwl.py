@@ -52,22 +52,13 @@ def noise_current(freq, density_v, ich, slope, duration):
 
 
 def long_deck(work, header, netlist, vdd, stop, source):
-    lines = [
-        "* jitter_pwl: slow oscillator with a seeded noise current into vint",
-        f".include {header}",
-        f".include {netlist}",
+    lines = jitter.common_lines("jitter_pwl: slow oscillator with a seeded noise current into vint",
+                                header, netlist, vdd)
+    lines += [
+        f"Venable enable_drive 0 pwl(0 0 1u 0 1.005u {vdd})",
         "",
-        "* supplies and bench sources",
-        f"Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"Vref_src vref_src 0 {jitter.VREF}",
-        "Rref vref_src vref 1k",
-        "Iibias vdd ibias 5u",
-        "Ribias vdd ibias 10meg",
-        f"Venable enable 0 pwl(0 0 1u 0 1.005u {vdd})",
-        "Xbias vdd vss ibias enable ib_amp ib_pump ib_comp ib_ring bias",
-        "Rring ib_ring 0 100k",
-        "Csclk sclk 0 10f",
+        "* sclk loads: the sampler and the logic's first flop",
+        *jitter.SCLK_LOADS,
         "",
         "* slow oscillator, flat so that vint can take the noise current",
         *jitter.slow_osc_body(),

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from jitter import (STEP_OPTIONS, TRAN_CAP, VREF, WINDOW_FRACTION,  # noqa: E402
-                    BenchError, check_hold, common_lines, contributions, environment, spectral_plot)
+                    BenchError, check_hold, common_lines, contributions, environment, spectral_plot,
+                    split_block_lines)
 from meas import bits  # noqa: E402
 from meas.noise import period_sigma  # noqa: E402
 from meas.raw import RawFileError, read_raw  # noqa: E402
@@ -57,6 +58,20 @@ OSCILLATOR_STOP_EDGE = 9
 OSCILLATOR_CREEP = 2e-3
 OSCILLATOR_STOP = 90e-6
 
+# The bias cell feeds the ring, with the slow blocks' input diodes on its other
+# outputs. It is enabled from the operating point, as in the fast bench.
+BIAS_FOR_RING = (
+    "* ring bias from the bias cell, enabled from the start, slow-block input diodes on its other outputs",
+    "Xben_bias bias_en_src vss vss vdd vdd bias_enable sky130_fd_sc_hd__buf_2",
+    "Xbias vdd vss ibias bias_enable ib_amp ib_pump ib_comp ib_ring bias",
+    "Xdiode_amp ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 L=4 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 "
+    "nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1",
+    "Xdiode_pump ib_pump ib_pump vss vss sky130_fd_pr__nfet_01v8 L=16 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 "
+    "nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1",
+    "Xdiode_comp ib_comp ib_comp vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 "
+    "nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1",
+)
+
 DRIFT_CONDITIONS = (("cold", -40.0, 1.62), ("hot", 125.0, 1.98))
 MODEL_SEED = 1
 MODEL_BITS = 131072
@@ -86,23 +101,9 @@ def slow_circuit_lines(header, netlist, vdd):
     lines = common_lines("model blocks: trip points, triangle and noise of the slow oscillator",
                          header, netlist, vdd)
     lines += [
-        "Benable enable 0 v = v(vdd)",
-        "Vhold hold 0 0",
+        "Benable enable_drive 0 v = v(vdd_bench)",
         "",
-        "* noise path with hold released, pump steered by the bench, comparator on vint",
-        "Xamp vdd vss vref ib_amp hold tia_out tia_out vint noise_amp",
-        "Xpump vdd vss ib_pump dn enable vint chargepump",
-        "Xcomp vdd vss ib_comp vref vint comp_out enable comparator",
-        "",
-        "* comparator load of slow_osc: the pump's direction input, the sclk buffer and wires",
-        "Xload_pump vdd vss load_bias comp_out enable load_vint chargepump",
-        "Rload_bias vdd load_bias 10meg",
-        "Vload_vint load_vint 0 0.9",
-        "Xsclk comp_out vss vss vdd vdd sclk sky130_fd_sc_hd__buf_2",
-        "Csclk sclk 0 10f",
-        "Cwire_vint vint vss 5f",
-        "Cwire_dir comp_out vss 5f",
-        "Cwire_tia tia_out vss 3f",
+        *split_block_lines(),
         "",
         "* Hold vint through 1 kH for the sweeps and the noise run. The transient",
         "* opens it by raising Rhold, so the inductor carries no current.",
@@ -149,7 +150,7 @@ def slow_control(work, tag, condition_vdd, temp):
     half = 0.5 * condition_vdd
     lines = [f"* {tag}: trip points, noise and triangle"]
     if temp is not None:
-        lines += [f"option temp={temp:g}", f"alter vdd dc = {condition_vdd:g}"]
+        lines += [f"option temp={temp:g}", f"alter vdd dc = {condition_vdd:g}", f"alter vbench dc = {condition_vdd:g}"]
     lines += [
         "delete all",
         "alter rhold = 1",
@@ -211,14 +212,18 @@ def fast_circuit(header, netlist, vdd):
         "* supplies and bias current with its source resistance",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Iib vdd ib_ring 5u",
-        "Rib vdd ib_ring 10meg",
+        f"Vbench vdd_bench 0 {vdd}",
+        "Ibias_src vdd_bench ibias 5u",
+        "Rbias_src vdd_bench ibias 10meg",
         "",
         "* enable edge and trim bits through kit buffers, scaled to the supply",
         "Ven en_ramp 0 pwl(0 0 5n 0 7n 1)",
         "Ben en_src 0 v = v(en_ramp)*v(vdd)",
         "Xben en_src vss vss vdd vdd enable sky130_fd_sc_hd__buf_2",
+        "Bbias_en bias_en_src 0 v = v(vdd)",
         *trims,
+        "",
+        *BIAS_FOR_RING,
         "",
         "Xdut vdd vss ib_ring enable trim0 trim1 trim2 trim3 trim4 fclk fast_osc",
         "",
@@ -248,7 +253,7 @@ def fast_control(work, tag, condition_vdd, temp):
     # deletes the save list with the stop
     lines = [f"* {tag}: FCLK at every trim code"]
     if temp is not None:
-        lines += [f"option temp={temp:g}", f"alter vdd dc = {condition_vdd:g}"]
+        lines += [f"option temp={temp:g}", f"alter vdd dc = {condition_vdd:g}", f"alter vbench dc = {condition_vdd:g}"]
     for code in range(CODES):
         lines += [f"alter vt{bit} dc = {value}" for bit, value in enumerate(bit_values(code))]
         lines += [
