@@ -109,14 +109,14 @@ adone_out [d_done] [done] to_stop
 * 2151 equations 13 to 28 % faster than the default sparse solver.
 .options klu
 .tran 0.5n {tstop} 0 0.5n
-.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done)
+.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done) v(fclk)
 
 .control
 set num_threads=1
 
 stop when v(done) > 0.5
 run
-write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut)
+write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(fclk)
 echo "top run done"
 .endc
 .end
