@@ -5,9 +5,28 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from meas import bits, raw, wave  # noqa: E402
+from meas import bits, power, raw, wave  # noqa: E402
+
+POWER_RECORD = ROOT / "flow" / "logic_power.txt"
+
+
+def fclk_frequency(time, fclk, level, start, end):
+    """Mean FCLK frequency over its whole periods between start and end."""
+    rise = wave.edges(time, fclk, level, rising=True)
+    rise = rise[(rise >= start) & (rise <= end)]
+    if rise.size < 2:
+        raise wave.WaveformError(f"{rise.size} rising fclk edges between {start * 1e6:.4f} and "
+                                 f"{end * 1e6:.4f} us, two needed")
+    return (rise.size - 1) / (rise[-1] - rise[0])
+
+
+def supply_current(analog, fclk, vdd, record):
+    """Analog and logic supply current in A, the logic's from the flow's record at this FCLK."""
+    logic = record.current(fclk, vdd)
+    return analog + logic, logic
 
 
 def main():
@@ -33,14 +52,32 @@ def main():
 
     # Average supply current over the whole slow periods after the hold
     # release, from which every block of the macro runs as it does after ready
-    idd = -bits.mean_over_periods(time, plot["i(vdut)"], slow[hold_edge - 1:])
+    periods = slow[hold_edge - 1:]
+    analog = -bits.mean_over_periods(time, plot["i(vdut)"], periods)
+
+    # Add the logic at the FCLK of the same periods. The record holds the flow's
+    # figures at tt, so at another corner the logic's share is only an estimate.
+    fclk = fclk_frequency(time, plot["v(fclk)"], level, periods[0], periods[-1])
+    record = power.read_record(POWER_RECORD)
+    idd, logic = supply_current(analog, fclk, vdd, record)
     print(f"hold_release_edge = {hold_edge}")
+    print(f"fclk_mhz = {fclk * 1e-6:.5f}")
+    print(f"idd_analog_ma = {analog * 1e3:.5f}")
+    print(f"idd_logic_ma = {logic * 1e3:.5f}")
     print(f"idd_ma = {idd * 1e3:.5f}")
 
     # The run at code 31 serves the supply figure alone and stops one period
-    # after the hold release, before ready
+    # after the hold release, before ready. That leaves one slow edge for the
+    # sampler, too few to require both raw values, so raw is scored at code 0.
     if float(os.environ.get("SIGNOFF_CODE", "0")) > 15:
         return
+
+    # Score the sampler against FCLK
+    score = bits.score_raw(time, plot["v(sclk)"], plot["v(fclk)"], plot["v(raw)"], level)
+    print(f"raw_scored = {score.scored}")
+    print(f"raw_skipped = {score.skipped}")
+    print(f"raw_ones = {score.ones}")
+    print(f"raw_errors = {score.errors}")
 
     # Score the strobed bits
     result = bits.check_bits(time, plot["v(sclk)"], plot["v(raw)"], plot["v(strobe)"],
@@ -60,6 +97,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (raw.RawFileError, wave.WaveformError, KeyError, OSError) as error:
+    except (raw.RawFileError, wave.WaveformError, power.PowerRecordError, KeyError, ValueError,
+            OSError) as error:
         print(f"top bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Control logic through the stock OpenROAD flow"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -8,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import power  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95")
@@ -15,6 +20,7 @@ CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95")
 # code 31 at tt (fast bench in the CI run of commit 883cf74)
 POWER_CORNER = "tt_025C_1v80"
 POWER_FCLK_NS = 29.7
+POWER_RECORD = ROOT / "flow" / "logic_power.txt"
 PLATFORM = "sky130hd"
 DESIGN = "davtrng_ctrl"
 CORES = 2
@@ -71,8 +77,8 @@ def parse_single(text, name):
     return float(found[0])
 
 
-def parse_power(text):
-    """Total power in mW from report_power after the power marker."""
+def parse_power_total(text):
+    """Leakage and total power in W from the Total line of report_power after the power marker."""
     start = text.find("flow_report: power")
     if start < 0:
         raise FlowError("the report script printed no power section")
@@ -80,10 +86,44 @@ def parse_power(text):
         words = line.split()
         if words and words[0] == "Total":
             try:
-                return float(words[4]) * 1e3
+                return float(words[3]), float(words[4])
             except (IndexError, ValueError):
                 raise FlowError(f"unparsed power line: {line!r}") from None
     raise FlowError("report_power printed no Total line")
+
+
+def parse_power(text):
+    """Total power in mW."""
+    return parse_power_total(text)[1] * 1e3
+
+
+def logic_power(text):
+    """Leakage and energy per FCLK cycle at the power corner."""
+    leakage, total = parse_power_total(text)
+    try:
+        return power.from_report(leakage, total, POWER_FCLK_NS * 1e-9)
+    except ValueError as error:
+        raise FlowError(str(error)) from None
+
+
+def record_error_pct(fresh, record):
+    """Difference of the energy per cycle from the committed record, in percent of the record."""
+    return 100 * abs(fresh.energy - record.energy) / record.energy
+
+
+def flow_commit():
+    """Commit of the flow's inputs, which must hold no uncommitted change."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "rtl", "flow", "meas"], cwd=ROOT,
+                                 check=True, capture_output=True, text=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise FlowError(f"git cannot name the commit of the record: {error}") from None
+    changed = [line for line in changed if not line.endswith(str(POWER_RECORD.relative_to(ROOT)))]
+    if changed:
+        raise FlowError(f"commit the flow's inputs before recording, changed: {'; '.join(changed)}")
+    return commit
 
 
 def parse_route_violations(text):
@@ -100,6 +140,14 @@ def parse_route_violations(text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", action="store_true",
+                        help=f"write the logic's power at {POWER_CORNER} to {POWER_RECORD.relative_to(ROOT)}")
+    arguments = parser.parse_args()
+    if arguments.record:
+        commit = flow_commit()
+        os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "flow_record"))
+
     try:
         work = Path(os.environ["SIGNOFF_DIR"]).resolve()
         flow_home = Path(os.environ["FLOW_HOME"])
@@ -141,7 +189,8 @@ def main():
         else:
             cells = parse_single(report, "cells")
             area = parse_single(report, "area")
-            power = parse_power(report)
+            power_mw = parse_power(report)
+            fresh = logic_power(report)
     setup_slack, setup_corner = worst(setup)
     hold_slack, hold_corner = worst(hold)
     log(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
@@ -157,7 +206,20 @@ def main():
     print(f"route_violations = {violations:d}")
     print(f"cells = {int(cells):d}")
     print(f"area_um2 = {area:.1f}")
-    print(f"power_mw = {power:.5f}")
+    print(f"power_mw = {power_mw:.5f}")
+    print(f"logic_energy_pj = {fresh.energy * 1e12:.5f}")
+
+    # Write the record for the top bench, then compare with the record either way
+    if arguments.record:
+        source = (f"from the flow run of commit {commit} at {POWER_CORNER} with FCLK at {POWER_FCLK_NS} ns "
+                  "and inputs at 10 % activity")
+        power.write_record(POWER_RECORD, fresh, source)
+        log(f"wrote {POWER_RECORD}")
+    try:
+        record = power.read_record(POWER_RECORD)
+    except power.PowerRecordError as error:
+        raise FlowError(str(error)) from None
+    print(f"logic_power_record_error_pct = {record_error_pct(fresh, record):.4f}")
 
 
 if __name__ == "__main__":

@@ -74,6 +74,42 @@ def _check_sampler(time, slow, raw, level, settle):
                                 f"{last * 1e6:.4f} us, so the sampler lost its state")
 
 
+@dataclass
+class RawScore:
+    scored: int
+    errors: int
+    skipped: int
+    ones: int
+
+
+def score_raw(time, sclk, fclk, raw, level, settle=20e-9, window=0.5e-9):
+    """Score raw after every rising SCLK edge but the first against FCLK just before that edge."""
+    time = np.asarray(time, dtype=float)
+    slow = edges(time, sclk, level, rising=True)
+    fast = np.sort(np.concatenate((edges(time, fclk, level, rising=True),
+                                   edges(time, fclk, level, rising=False))))
+    if fast.size == 0:
+        raise WaveformError("fclk never crossed its threshold")
+
+    # Keep the edges whose raw has settled before the record ends
+    scored = slow[1:]
+    scored = scored[scored + settle <= time[-1]]
+
+    # Skip an edge with an FCLK crossing inside the window, where the flop may resolve either way
+    crossings = np.searchsorted(fast, scored + window, "right") - np.searchsorted(fast, scored - window, "left")
+    clear = scored[crossings == 0]
+
+    # Compare FCLK before each edge with raw after it
+    expected = np.interp(clear - window, time, fclk) >= level
+    sampled = np.interp(clear + settle, time, raw) >= level
+    if sampled.all() or not sampled.any():
+        values = sorted({int(value) for value in sampled})
+        raise WaveformError(f"raw took the values {values} on {clear.size} scored slow edges, both are needed "
+                            "because a stuck raw can match a stuck fclk")
+    return RawScore(int(clear.size), int(np.sum(expected != sampled)), int(scored.size - clear.size),
+                    int(sampled.sum()))
+
+
 def mean_over_periods(time, value, edge_times):
     """Mean of value between the first and last of edge_times."""
     if len(edge_times) < 2:

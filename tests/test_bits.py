@@ -157,3 +157,130 @@ def test_garbled_line_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(bits.BitRecordError, match="bits, 64 a line"):
         bits.read_bit_record(path)
+
+
+# Sampler output against FCLK
+
+FAST = 37.3e-9
+RAMP = 50e-12
+CLOCK_TO_OUTPUT = 0.3e-9
+SAMPLE_PHASES = (0.1, 0.2, 0.3, 0.4, 0.6, 0.7, 0.8, 0.9)
+
+
+def pwl(toggles, end, initial=0.0):
+    """Breakpoints of a 0 to 1.8 V signal that toggles at the given times."""
+    times, values = [0.0], [1.8 * initial]
+    level = initial
+    for when in toggles:
+        times += [when - RAMP / 2, when + RAMP / 2]
+        values += [1.8 * level, 1.8 * (1 - level)]
+        level = 1 - level
+    times.append(end)
+    values.append(1.8 * level)
+    return np.array(times), np.array(values)
+
+
+def fclk_level(when):
+    """FCLK is high in the first half of every period of FAST from time 0."""
+    return float((when / FAST) % 1.0 < 0.5)
+
+
+def sampler_trace(phases, falling=False, stuck=None, overrides=None):
+    """SCLK with its rising edges at the given FCLK phases, FCLK, and raw from a model sampler."""
+    rising = np.array([(27 * (index + 1) + phase) * FAST for index, phase in enumerate(phases)])
+    # Keep SCLK high for 13.25 FCLK periods, so a falling edge sits a quarter period after the rising one
+    falling_edges = rising + 13.25 * FAST
+    end = rising[-1] + 27 * FAST
+
+    # Let raw take FCLK at the chosen SCLK edge, or a forced value
+    raw_toggles, level = [], 0.0
+    for index, (rise, fall) in enumerate(zip(rising, falling_edges)):
+        when = fall if falling else rise
+        value = fclk_level(when) if stuck is None else stuck
+        if overrides and index in overrides:
+            value = overrides[index]
+        if value != level:
+            raw_toggles.append(when + CLOCK_TO_OUTPUT)
+            level = value
+
+    sclk = pwl(np.sort(np.concatenate((rising, falling_edges))), end)
+    fclk = pwl(np.arange(1, int(2 * end / FAST)) * FAST / 2, end, initial=1.0)
+    raw = pwl(raw_toggles, end)
+    time = np.unique(np.concatenate((sclk[0], fclk[0], raw[0], np.linspace(0, end, 2001))))
+    return (time, np.interp(time, *sclk), np.interp(time, *fclk), np.interp(time, *raw)), rising
+
+
+def random_phases(count=25, seed=11):
+    return list(np.random.default_rng(seed).choice(SAMPLE_PHASES, count))
+
+
+def test_correct_sampler_scores_every_edge():
+    phases = random_phases()
+    trace, rising = sampler_trace(phases)
+    score = bits.score_raw(*trace, level=0.9)
+    ones = sum(1 for phase in phases[1:] if phase < 0.5)
+    print(f"correct sampler: {score}")
+    assert (score.scored, score.errors, score.skipped, score.ones) == (len(phases) - 1, 0, 0, ones)
+
+
+def test_falling_edge_sampler_fails():
+    phases = random_phases()
+    trace, rising = sampler_trace(phases, falling=True)
+    score = bits.score_raw(*trace, level=0.9)
+    # Expect raw after each rising edge to hold FCLK from the falling edge before it
+    expected = sum(1 for before, phase in zip(phases[:-1], phases[1:])
+                   if fclk_level(phase * FAST) != fclk_level((before + 0.25) * FAST))
+    print(f"falling-edge sampler: {score.errors} errors of {score.scored}, {expected} expected")
+    assert expected >= 8
+    assert score.errors == expected
+
+
+def test_inverted_fclk_fails_every_edge():
+    phases = random_phases()
+    (time, sclk, fclk, raw), rising = sampler_trace(phases)
+    score = bits.score_raw(time, sclk, 1.8 - fclk, raw, level=0.9)
+    print(f"inverted fclk: {score.errors} errors of {score.scored}")
+    assert score.scored == len(phases) - 1
+    assert score.errors == score.scored
+
+
+@pytest.mark.parametrize("value", [0.0, 1.0])
+def test_stuck_raw_fails(value):
+    trace, rising = sampler_trace(random_phases(), stuck=value)
+    with pytest.raises(wave.WaveformError, match="both"):
+        bits.score_raw(*trace, level=0.9)
+
+
+def test_edges_inside_window_skipped():
+    # Put edge 3 0.3 ns after an FCLK rise and edge 5 0.3 ns before an FCLK fall,
+    # each with raw resolved the other way, and edge 7 0.7 ns after a rise, which is scored
+    phases = random_phases(12)
+    phases[3] = 0.3e-9 / FAST
+    phases[5] = 0.5 - 0.3e-9 / FAST
+    phases[7] = 0.7e-9 / FAST
+    trace, rising = sampler_trace(phases, overrides={3: 0.0, 5: 0.0})
+    score = bits.score_raw(*trace, level=0.9)
+    print(f"metastable edges: {score}")
+    assert (score.scored, score.skipped, score.errors) == (len(phases) - 3, 2, 0)
+
+    # Score the same edge when the window is narrower than its distance from the crossing
+    narrow = bits.score_raw(*trace, level=0.9, window=0.2e-9)
+    assert (narrow.skipped, narrow.errors) == (0, 2)
+
+
+def test_last_edge_before_raw_settles_not_scored():
+    phases = random_phases(10)
+    (time, sclk, fclk, raw), rising = sampler_trace(phases)
+    keep = time <= rising[-1] + 10e-9
+    score = bits.score_raw(time[keep], sclk[keep], fclk[keep], raw[keep], level=0.9)
+    assert score.scored == len(phases) - 2
+
+
+def test_missing_fclk_fails():
+    (time, sclk, fclk, raw), rising = sampler_trace(random_phases())
+    with pytest.raises(wave.WaveformError):
+        bits.score_raw(time, sclk, np.zeros_like(fclk), raw, level=0.9)
+    with pytest.raises(wave.WaveformError):
+        bits.score_raw(time, sclk, fclk[:100], raw, level=0.9)
+    with pytest.raises(wave.WaveformError):
+        bits.score_raw(time, sclk, np.array([]), raw, level=0.9)

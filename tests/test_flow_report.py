@@ -61,3 +61,24 @@ def test_route_violations():
     for cut in ("Number of violations", "Complete detail routing", "ANT-0002"):
         with pytest.raises(flow.FlowError):
             flow.parse_route_violations("\n".join(line for line in text.splitlines() if cut not in line))
+
+
+def test_energy_per_cycle():
+    logic = flow.logic_power(CASE)
+    print(f"leakage {logic.leakage:.4e} W, {logic.energy * 1e12:.5f} pJ a cycle")
+    assert logic.leakage == pytest.approx(8.440453e-11)
+    assert logic.energy == pytest.approx((1.779110e-04 - 8.440453e-11) * 29.7e-9, rel=1e-9)
+    assert logic.current(1 / 29.7e-9, 1.8) == pytest.approx(1.779110e-04 / 1.8, rel=1e-9)
+
+
+def test_garbled_power_total_fails():
+    with pytest.raises(flow.FlowError):
+        flow.logic_power(CASE.replace("8.440453e-11", "8.44O453e-11"))
+    with pytest.raises(flow.FlowError):
+        flow.logic_power(CASE.replace("1.779110e-04", "8.440453e-11"))
+
+
+@pytest.mark.parametrize("fresh, expected", [(5.5e-12, 10.0), (4.5e-12, 10.0), (5.0e-12, 0.0)])
+def test_record_error_both_ways(fresh, expected):
+    record = flow.power.LogicPower(1e-10, 5.0e-12)
+    assert flow.record_error_pct(flow.power.LogicPower(1e-10, fresh), record) == pytest.approx(expected)
