@@ -540,8 +540,14 @@ def main():
     transistor_period = oscillator_period(work, 0.5 * vdd)
     analytic_period = details["mean_period"]
     falls = falling_codes([params[f"fclk_period_{code}"] for code in range(CODES)])
+    # A falling FCLK table fails its row here, before the long model run, because
+    # the search can then settle on a code whose neighbours do not bracket it.
+    # The other model rows then have no figure, so they fail as not measured.
     if falls:
-        log("FCLK does not rise from code " + ", ".join(f"{code - 1} to {code}" for code in falls))
+        log("FCLK does not rise from code " + ", ".join(f"{code - 1} to {code}" for code in falls)
+            + ", so the model is not run")
+        print("fclk_rises = 0")
+        return
 
     # Model run
     compile_model(work)
@@ -559,7 +565,7 @@ def main():
         "period_error_pct": 100 * abs(model_period - transistor_period) / transistor_period,
         "settled_trim": figures["settled_trim"],
         "ready_us": figures["ready_us"],
-        "fclk_rises": 0 if falls else 1,
+        "fclk_rises": 1,
         "fs_khz": 1e-3 / analytic_period,
         "slope_up_v_per_us": params["slope_up"] * 1e-6,
         "slope_down_v_per_us": params["slope_down"] * 1e-6,
