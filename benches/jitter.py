@@ -25,12 +25,15 @@ MIN_PERIODS = 5
 # The transient stops on this rising sclk edge: five periods skipped, then six
 # periods and at least ten ramps measured
 STOP_EDGE = SKIP_PERIODS + MIN_PERIODS + 2
-# Gear with reltol 1e-4, chgtol 1e-16 and a 5 ns cap, as in the slow bench.
+# Gear with reltol 1e-4, chgtol 1e-16 and a 2 ns cap, as in the slow bench.
 # The hold flops' latch nodes hold less charge than the default chgtol, so
 # without it a coarse step can carry a latch across its trip point. The flops
 # see only the first two sclk edges, because their clock is gated off once
-# hold is released (runs/bench_time.md).
-TRAN_CAP = 5e-9
+# hold is released. With a 5 ns cap a latch still flipped, without a clock
+# edge, in 2 of 60 mismatch samples as the comparator switched; the 2 ns cap
+# kept it in all 100 runs of both benches and gives the 1 ns figures within
+# 0.05 % (runs/bench_time.md).
+TRAN_CAP = 2e-9
 STEP_OPTIONS = (
     "* gear, reltol 1e-4, chgtol 1e-16 and the cap TRAN_CAP of benches/jitter.py,",
     "* which keep the hold flops' latches (runs/bench_time.md)",
@@ -118,10 +121,13 @@ def split_block_lines():
         f"Vload_vint load_vint 0 {VREF}",
         "Xsbuf comp_out vss vss vdd vdd sclk sky130_fd_sc_hd__buf_2",
         "",
-        "* sclk loads: the hold flops' clock gate with its flops, the sampler and the logic's first flop",
-        "Xhold_gate sclk hold vss vss vdd vdd hold_clk sky130_fd_sc_hd__dlclkp_1",
-        "Xhold1 hold_clk vdd enable vss vss vdd vdd first first_n sky130_fd_sc_hd__dfrbp_1",
-        "Xhold2 hold_clk first enable vss vss vdd vdd second hold_n sky130_fd_sc_hd__dfrbp_1",
+        "* sclk loads: the sampler, the logic's first flop and, for the hold flops' clock gate,",
+        "* two dfrbp_1 clock pins, the same gate width (2.12 um at L 0.15 um) as the gate's clock",
+        "* pin. With the dlclkp_1 itself the operating point of every noise analysis at ss_hot",
+        "* needed gmin stepping (doc/failures.rst); sclk is static here and its load does not",
+        "* enter the noise on vint. The transient deck runs slow_osc with the gate.",
+        "Xhold1 sclk vdd enable vss vss vdd vdd first first_n sky130_fd_sc_hd__dfrbp_1",
+        "Xhold2 sclk first enable vss vss vdd vdd second hold_n sky130_fd_sc_hd__dfrbp_1",
         *SCLK_LOADS,
         "",
         "* wire loads of slow_osc",

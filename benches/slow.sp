@@ -46,16 +46,17 @@ adone [edge8] [done] to_stop
 
 .save v(vdd) v(enable) v(sclk) v(xslow.vint) v(xslow.hold) v(done)
 
-* Use gear, reltol 1e-4, chgtol 1e-16 and a 5 ns step cap. The hold flops'
+* Use gear, reltol 1e-4, chgtol 1e-16 and a 2 ns step cap. The hold flops'
 * latch nodes hold less charge than the default chgtol of 1e-14 C, and with
 * it a coarse step carried a latch across its trip point, so the hold release
-* missed or undid an edge (runs/bench_time.md).
+* missed or undid an edge. With a 5 ns cap a latch still flipped without a
+* clock edge in 2 of 60 jitter mismatch samples (runs/bench_time.md).
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 * Stop on the eighth sclk edge. tstop only ends a run that never gets there:
 * a first edge 30 us after enable and a 150 kHz clock, the limits, still
 * reach the eighth edge before it.
-.tran 1n 80u 0 5n
+.tran 1n 80u 0 2n
 
 .control
 set num_threads=1

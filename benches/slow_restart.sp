@@ -31,7 +31,7 @@ cwire_sclk sclk 0 10f
 .save v(vdd) v(enable) v(sclk) v(xslow.vint) v(xslow.hold)
 * Use the slow bench's step settings
 .options method=gear reltol=1e-4 chgtol=1e-16
-.tran 1n 80u 0 5n
+.tran 1n 80u 0 2n
 
 .control
 set num_threads=1
