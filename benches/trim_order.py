@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
-from meas.run import FAILURE_PATTERNS, RunError, run_decks  # noqa: E402
+from meas.run import RunError, run_decks  # noqa: E402
 from meas.wave import WaveformError, edges  # noqa: E402
 
 BITS = (4, 3, 2, 1, 0)
@@ -44,9 +44,6 @@ FAST_SKIP = 2
 FAST_PERIODS = 4
 FAST_STOP_EDGE = FAST_SKIP + FAST_PERIODS + 1
 
-# The top deck's operating point gives up on dynamic gmin stepping and
-# completes with true gmin stepping, so that warning is no failure here
-TOP_FAILURES = re.compile(FAILURE_PATTERNS.pattern.replace("gmin stepping failed|", ""), FAILURE_PATTERNS.flags)
 
 
 class BenchError(RuntimeError):
@@ -234,7 +231,7 @@ def main():
 
     # Run the whole circuit and the fast oscillator side by side
     run_decks(work, {"top": top_deck(work, header, netlist), "fast": fast_deck(work, header, netlist, codes)},
-              failures=TOP_FAILURES, progress=log,
+              progress=log,
               ends={"top": "top run done", "fast": f"fast run at code {codes[-1]} done"})
     level = 0.5 * vdd
 

@@ -43,7 +43,7 @@ Comparator too slow with larger loads
    4 x 4 um comparator loads halved the hysteresis spread but raised the delay to 300 ns against the 100 ns budget, because the load gate capacitance grows with area while the loads carry 1 uA. They were dropped for the 0.5 load ratio above, which gives 4 to 39 ns.
 
 Hold release flops losing state
-   The two sky130_fd_sc_hd__dfrbp_1 of the hold release missed the first SCLK edge, released on the first edge or flipped back on a later one, depending on the corner and solver settings. The kit flop netlist loses its latch state across a fast clock edge when the time step is coarse. The slow benches use Gear integration, reltol of 1e-4 and a 1 ns step cap, and check that hold is high before the second edge and low after it.
+   The two sky130_fd_sc_hd__dfrbp_1 of the hold release missed the first SCLK edge, released on the first edge or flipped back on a later one, depending on the corner and solver settings. The kit flop netlist loses its latch state across a fast clock edge when the time step is coarse. The slow benches used Gear integration, reltol of 1e-4 and a 1 ns step cap, and check that hold is high before the second edge and low after it. The causes and the present fix (a clock gate, chgtol 1e-16 and a 2 ns cap) are under "Hold flops losing state in the jitter and seeded-period transients" below.
 
 OTA sinking the pump current at start
    With enable low, vint sat at 0.22 V instead of vss and the clamp sank 33 uA (operating point of the jitter transient at tt). After enable, at ss_cold the first edge came about 4 us late, and after the slow cells were enlarged the triangle never rose at three crossing corners at 1.62 V. The OTA output was wired straight to vint. With vint near vss MO1 sits in triode with its drain below the tail, so the tail draws the whole pump current out of Cint, and with the tail off MO3 feeds MO2, the tail and MO1 backwards into the clamp. A header on the OTA mirror driven by hold was tried first and failed, because the tail then drew its whole 1.75 uA from vint. A transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, opened by hold) now disconnects the OTA output from vint until the second slow edge. Disabled, vint rests at 76 nV and the clamp carries 13 pA. The oscillator starts at every corner and crossing, with the first edge 9.3 to 13.1 us after enable. Regular devices in that gate were too resistive at vint near VREF at ss_cold and 1.62 V, where they took half the OTA current and the jitter estimate fell to 34.4 ns, so the gate uses lvt devices.
@@ -56,6 +56,11 @@ Hysteresis current loop peaking by 6 to 16 dB
 
 Hold flops losing state in the jitter and seeded-period transients
    The jitter bench's transient and the seeded-period run used ngspice's default trapezoidal steps, under which the two dfrbp_1 hold flops lost their state across sclk edges, as they had in the slow bench. The OTA was then cut off from vint for whole periods, and the noiseless periods at ff_cold on the extracted core wandered from 4.18 to 4.59 us with hold rising again seven times in 90 us (the jitter bench's transient deck rerun under signoff's ngspice start-up file). This inflated the seeded-period runs by 1.5 % to 15 % over the spectrum and moved the bench's fs and slope. Both decks now use the slow bench's gear, reltol of 1e-4 and 1 ns cap, which gives steady 4.3725 us periods there, and both fail when hold rises after its release. Commits 2d2a05a to 883cf74 replaced the flops by ideal XSPICE flops in the jitter and seeded-period decks, an ideal part between the comparator and the noise amplifier that the specification does not allow, and commit 0614489 removed them. It put the transistor flops back with ngspice's charge tolerance lowered to 1e-16 C and a 5 ns cap, on the reading that the latch nodes hold less charge than the default chgtol of 1e-14 C and so escape the truncation error. That held at the five corners, but in the CI of commit 95d0673 the hold returned in 9 of the 60 jitter mismatch samples at ff_cold, and in the seeded-period run at ff_cold from 64.7 us on. Commit 5f4db2b returned both decks and the slow bench to gear with a 1 ns cap and the default chgtol.
+
+   The two causes were then taken apart at tt and the four other corners with the slow deck at gear, reltol 1e-4, a 5 ns cap and the default chgtol (runs/bench_time.md). A kit clock buffer (clkbuf_4) ahead of the flops sharpened their clock edge from 0.2 to 0.05 ns and still lost the hold at tt and ff_hot, so a slow edge was not the cause. A latch clock gate (dlclkp_1) that passes sclk while hold is high and stops it once hold falls kept the hold from returning at every corner, but the release came on the first edge at ss_cold, ff_hot and ss_hot, where the second flop took the first flop's new output in the same coarse step. The flops were therefore upset in two ways: re-clocked on every slow edge after the release, and resolved in the wrong order on the first edge. slow_osc now has the clock gate, so after the release the flops see no clock edge, and the transients use chgtol 1e-16. With a 5 ns cap that still lost the hold in 2 of 60 jitter mismatch samples (ss_cold sample 29 and ff_cold sample 16): in sample 29 the second flop's slave latch flipped within one 0.4 ns step at 32.539 us, as the comparator switched, with no clock edge and no input change, so the Newton solution at that point fell into the latch's other state. With a 2 ns cap every one of 100 runs (the slow bench at five corners and 30 samples at ss_hot, the jitter bench at five corners and 30 samples at ss_cold and at ff_cold) kept the hold, and the figures are those of the 1 ns cap within 0.05 % (runs/step_comparison.md). The slow and jitter benches take the 2 ns cap, and both still fail a run whose hold is missed or returns.
+
+Split-block decks with the hold clock gate on sclk
+   The jitter bench's noise deck and the model's block runs place the noise path, pump and comparator of slow_osc apart, with hold driven by the bench. With the dlclkp_1 gate among their sclk loads, the operating point of every noise analysis at ss_hot (vint held at VREF, the comparator in the middle of its window) needed gmin stepping: dynamic gmin stepping failed and true gmin stepping completed. .nodeset values on the gate's and the flops' nodes, more Newton iterations and other gmin step counts did not avoid it, and the model's block runs at ss_hot did the same with only the two dfxtp_1 loads on sclk (CI of commit 87fad1e). The benches' log check failed any run whose log held "gmin stepping failed", so it also failed operating points that ngspice reached with its next fall-back. The check (``meas/run.py``) now fails an operating point whose stepping fails with no later fall-back completing before the next one starts, on top of every ngspice error and aborted analysis, and ``tests/test_run_check.py`` holds its known answers. In the same CI the model's triangle at ff_cold did not settle: with two dfrbp_1 flops standing in for the gate on sclk its last two periods differed by 0.063 %, over the bench's 0.05 %, and with the gate itself by 0.15 %, while the periods scattered by about 0.2 % from cycle to cycle at the triangle's 10 ns cap. With only the sampler and the logic flop on sclk they differed by 0.027 %. The split-block decks therefore load sclk with the sampler and the logic's first flop, as the slow bench does outside slow_osc, and leave out the gate's clock pin (2.12 um of gate at L 0.15 um, a few femtofarads), since the bench drives hold there. The transient decks run slow_osc with the gate.
 
 Whole circuit
 -------------

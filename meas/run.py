@@ -8,8 +8,35 @@ from pathlib import Path
 
 FAILURE_PATTERNS = re.compile(
     r"^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"gmin stepping failed|source stepping failed|no such vector|cannot open|not found",
+    r"no such vector|cannot open|not found",
     re.IGNORECASE | re.MULTILINE)
+
+# ngspice's fall-backs for an operating point that plain Newton iteration
+# does not reach: dynamic gmin stepping, then true (or spice3) gmin stepping,
+# then source stepping. Each one that fails hands over to the next, and the
+# operating point stands only if a later one completes before the next
+# operating point starts. stderr and stdout may share a line, so the notes
+# are searched anywhere in the text.
+STEPPING = re.compile(r"(starting) (dynamic gmin|true gmin|spice3 gmin|source) stepping|"
+                      r"(dynamic gmin|true gmin|spice3 gmin|source) stepping (completed|failed)",
+                      re.IGNORECASE)
+FIRST_FALLBACKS = ("dynamic gmin", "spice3 gmin")
+
+
+def unconverged_operating_point(text):
+    """The failed stepping note of an operating point that no later fall-back completed, or None."""
+    failed = None
+    for match in STEPPING.finditer(text):
+        if match.group(1):
+            # A first fall-back starts a new operating point
+            if failed and match.group(2).lower() in FIRST_FALLBACKS:
+                return failed
+            continue
+        if match.group(4).lower() == "failed":
+            failed = match.group(0)
+        else:
+            failed = None
+    return failed
 
 
 class RunError(RuntimeError):
@@ -61,6 +88,10 @@ def run_decks(work, decks, failures=FAILURE_PATTERNS, ends=None, messages=None, 
         if code != 0 or failure or message:
             reason = (message or failure).group(0).strip() if (message or failure) else f"exit code {code}"
             raise RunError(f"ngspice run {name} failed ({reason}), see {work / (name + '.log')}")
+        stepping = unconverged_operating_point(text)
+        if stepping:
+            raise RunError(f"ngspice run {name} failed ({stepping} and no later fall-back completed), "
+                           f"see {work / (name + '.log')}")
         if name in ends and ends[name] not in text:
             raise RunError(f"ngspice run {name} did not finish ({ends[name]!r} missing), see {work / (name + '.log')}")
         runs[name] = Run(text, cpu)
