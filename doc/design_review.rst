@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The clean-clone CI took 29 min and 153 CPU minutes before two corners, the drawn core, the model, the flow and their faults were added.
      - Moderate
      - The time was traced (runs/bench_time.md): the top run spends 79 % of its steps at the 0.5 ns cap and 4.4 Newton iterations a point, and d_cosim costs nothing measurable. Every coarser step or looser truncation setting that was tried in the top run let the TSPC divider or a kit flop lose its state. The top run stops on the ninth slow edge after ready and uses KLU, and the slow run stops on its eighth edge. A second round cut what needed no coarser step near a flop: the jitter transient stops on its twelfth slow edge, the fast bench a 200 ps cap with reltol 1e-4 (closer to a 20 ps reference than the 50 ps cap it replaces), and the supply run at code 31 stops one slow period after the hold release instead of after ready, and the fast bench stops on its thirteenth FCLK edge. Three attempts to lift the jitter and slow transients' 1 ns cap are recorded in runs/bench_time.md: ideal XSPICE hold flops (exact, but not allowed in the IP, removed), a 2 ns cap, and a 5 ns cap with chgtol 1e-16, both of which lost the hold flops' state.
-     - The README's run table: the clean-clone CI of commit 5f4db2b took 37 min 16 s and 289.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0. The rest of the aim is open in ``signoff/pending`` (ci_time).
+     - The README's run table: the clean-clone CI of commit 5f4db2b took 37 min 16 s and 289.7 CPU minutes, against 51 min and 333 CPU minutes for commit e8623f0. The rest of the aim was met by the CI of commit 56193a2 (26 min 49 s, 168.2 CPU minutes; row H1).
    * - F4
      - The seeded PWL check of the counted period ran on earlier cells. On commit 383deeb at tt it measured 4.0 % above the spectrum.
      - Moderate
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The plan for the remaining work came to 236 to 278 CPU minutes against 200.
      - Serious
      - The README keeps a table of each bench's runs and CPU minutes. The model's block runs must share one ngspice process a corner.
-     - The README's table: the CI of commit 5f4db2b took 289.7 CPU minutes before the model, the logic bench and the flow, and the CI of commit c172ab9, with them, 428.9 CPU minutes and 79 min 56 s (with two other runs on the machine), over the aims; open in ``signoff/pending`` (ci_time). The model's block runs share one ngspice process a corner, with the ring sourced as a second circuit (178 s of CPU at tt), and the drift cases are the recorded target ``make drift``, outside CI.
+     - The README's table: the CI of commit 5f4db2b took 289.7 CPU minutes before the model, the logic bench and the flow, and the CI of commit c172ab9, with them, 428.9 CPU minutes and 79 min 56 s (with two other runs on the machine), over the aims, until the CI of commit 56193a2 took 26 min 49 s and 168.2 CPU minutes (row H1). The model's block runs share one ngspice process a corner, with the ring sourced as a second circuit (178 s of CPU at tt), and the drift cases are the recorded target ``make drift``, outside CI.
    * - F9
      - Every transistor run with the logic used bypass codes 0 or 31, which no permutation of the five trim bits changes, and in bypass the logic copies bypass_trim to trim, so a reversed bus on both co-simulation vectors cancels. With a reversed bus at tt the search settles at ring code 3 and about a third of the tracking windows step to code 19 and back, while the model reports a ratio of 2.9.
      - Serious
@@ -108,3 +108,33 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The drift cases keep the corner's process and res and cap corner and move only temperature and supply inside the run, -40 C at 1.62 V to 125 C at 1.98 V and back, at tt, ss and ff.
      - ``make drift`` (see C1): the block runs keep the corner's process and res and cap corner and change only temperature and supply in the same ngspice process. Calibrated cold (-40 C, 1.62 V) and moved hot (125 C, 1.98 V), the ratio goes from 2.85 to 2.72 and tracking brings it to 2.91 at tt, 2.99 to 3.13 and back to 2.92 at ss, 2.97 to 2.43 and back to 2.87 at ff; calibrated hot and moved cold, 2.96 to 3.02 (3.01 after tracking) at tt, 2.91 to 2.74 (2.88) at ss, 2.97 to 3.27 (2.92) at ff. Every case ends inside 2 to 4, and trim moved by at most two codes. On one die the counted sigma moves by less than 3 % between the two ends (232 and 237 ns at tt), so most of the drift comes from the ring.
 
+   * - H1
+     - The clean-clone CI of commit c172ab9 took 428.9 CPU minutes and 80 minutes of wall time, about 286 CPU minutes without the other load; the jitter, slow and top benches alone needed about 262, and one top run took 1235 s, over a 20-minute limit for one run.
+     - Serious
+     - The cost of each bench was taken from its cause, without cutting a row, corner, sample or scored edge. The hold flops lost their state in two ways (re-clocked after the release, and resolved out of order on the first edge at a coarse step), so slow_osc gates their clock with a kit dlclkp_1 once hold falls and the slow and jitter transients run at a 2 ns cap with chgtol 1e-16, within 0.05 % of the 1 ns cap at the five corners and on every mismatch seed (runs/bench_time.md, runs/step_comparison.md). The model bench stops before its Icarus run when the FCLK table falls, so its fault costs the block runs only. The benches start longest first.
+     - The README's run table and runs/bench_time.md: the clean-clone CI of commit 56193a2 took 26 min 49 s and 168.2 CPU minutes, its longest run the top run at tt and code 0, 900 s of wall time with all eight cores busy. Both aims are met, and ci_time has left ``signoff/pending``.
+   * - G1
+     - The jitter benches drove enable from an ideal source, loaded sclk with 10 fF and stood in for the ring's bias diode with 100 kOhm; the fast bench and the model's fast circuit fed ib_ring from an ideal 5 uA source. A weak enable driver or the real diode's node voltage would have moved the first edge and FCLK unseen.
+     - Serious
+     - The slow bench's kit buf_2 enable driver, NMOS diode and dfxtp_1 sclk loads in benches/jitter.py and jitter_pwl.py, and ib_ring from the bias cell in benches/fast.sp and the model's fast circuit, with the bias cell enabled from the operating point.
+     - ``tests/test_bench_sources.py`` (no ideal source drives a block input, the ring bias comes from the bias cell into a diode, sclk drives the sampler and the logic flop). Rows jitter, jitter_mismatch and the fast and model rows rerun in the CI of commit 56193a2, with the old and new figures in runs/bench_sources.md.
+   * - G2
+     - The top bench saved no fclk, and the bit check compared bit with the sampler's own output, so a sampler clocked on the wrong edge or an inverted FCLK passed.
+     - Serious
+     - The top bench saves v(fclk), and ``meas/bits.py`` scores raw against FCLK just before each rising SCLK edge, skipping edges within 0.5 ns of an FCLK edge, and requires both bit values in the record. benches/top_post.py prints raw_errors, raw_scored, raw_skipped and raw_ones.
+     - Project row raw_sampling (top.raw_errors at most 0 at tt, ss_cold and ff_hot): 0 errors at every corner, 11, 10 and 11 scored edges at tt, ss_cold and ff_hot (one skipped at ss_cold), raw 6, 4 and 5 times high in the CI of commit 56193a2. Known-answer cases in ``tests/test_bits.py``: a falling-edge sampler, an inverted FCLK, raw stuck at 0 and at 1, each failing.
+   * - G3
+     - The supply row counted the analog core only (0.084 mA at tt and code 31), while the logic adds about 0.16 mA at the flow's power.
+     - Serious
+     - benches/top_post.py prints idd_ma as the analog current plus the logic's current at this run's FCLK, from the leakage and energy per cycle that ``python3 flow/run.py --record`` writes to flow/logic_power.txt, with idd_analog_ma and idd_logic_ma beside it. The limit is unchanged.
+     - Row supply_current: 0.2426 mA at tt and code 31 (0.08402 mA analog and 0.15858 mA logic at FCLK 33.57 MHz), against 0.6 mA in the CI of commit 56193a2. ``tests/test_top_post.py`` (the logic current at a known FCLK, the sum, a missing or garbled record fails).
+   * - G4
+     - The trim order check used code 16 only, so a swap among trim[3:0] passed (23 of the 119 wrong orders).
+     - Serious
+     - benches/trim_order.py walks bypass_trim through 1, 2, 4 and 8, then code 16 with bypass low, in one top run, reads the code on the ring's trim pins in each window, and compares FCLK with the fast bench at the same five codes in one ngspice process.
+     - Row trim_bus_order (the worst of the five codes within 3 %): 0.1858 % at its worst code, 8 in the CI of commit 56193a2. ``tests/test_trim_order.py`` checks that the top bench's co-simulation vector and the macro's trim pins follow the RTL port order, with a swapped pair in each of the six places failing.
+   * - G7
+     - The model parameter file had no end marker, so a truncated file ran with default parameters.
+     - Moderate
+     - Every parameter file ends with an ``end`` line; the model's reader in model/davtrng_macro.sv stops the run without it, and benches/model.py and doc/plots.py check it before use.
+     - ``tests/test_model_bench.py``: every case file ends with the end line, a file that lost it fails, and values after it fail.

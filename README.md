@@ -23,46 +23,47 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit c172ab9, with shared/ beside it and an empty HOME. It took 79 min 56 s and 428.9 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all four planted faults were caught. Two other runs of this project shared the machine for part of that time (the recorded drift runs until about 17:35 and the seeded-period run at ff_cold throughout), so the wall time is longer than the machine alone gives. The CPU and wall aims are not met (`signoff/pending`, ci_time). signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 56193a2, with shared/ beside it, an empty HOME and nothing else on the machine. It took 26 min 49 s and 168.2 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all four planted faults were caught. signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
 The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". The model rows come from the real-number model running the calibration RTL, with its parameters from block runs of the schematics at the same corner, and signoff labels them "on the schematic" too. The logic and flow rows come from Icarus and from the routed logic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.503 | ns | ff_hot | 57.503 | 82.814 | met on the schematic |
-| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.503 | ns | ff_hot | 57.503 | 82.814 | met on the schematic (stretch) |
-| Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 177.1 | kHz | ss_cold | 177.1 | 231.25 | met on the schematic |
-| First slow-clock edge after enable, transistors | at most 30 | 13.182 | us | ss_cold | 9.3573 | 13.182 | met on the schematic |
+| Slow-clock period jitter sigma, untrimmed, thermal .noise estimate on the extracted core | at least 35 | 57.437 | ns | ff_hot | 57.437 | 82.731 | met on the schematic |
+| Slow-clock period jitter sigma, stretch goal, extracted core | at least 50 | 57.437 | ns | ff_hot | 57.437 | 82.731 | met on the schematic (stretch) |
+| Untrimmed slow-clock mean frequency, transistors | at least 150, at most 400 | 177.1 | kHz | ss_cold | 177.1 | 231.22 | met on the schematic |
+| First slow-clock edge after enable, transistors | at most 30 | 13.183 | us | ss_cold | 9.357 | 13.183 | met on the schematic |
 | Phase margin of the transimpedance amplifier loop with its real load, extracted core | at least 60 | 71.701 | deg | ff_cold | 71.701 | 74.528 | met |
-| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.88 | % | ff_cold code=31 | 49.88 | 50.005 | met on the schematic |
-| Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.792 | % | ss_cold code=31 sample 6 | 49.792 | 50.126 | met on the schematic |
-| Fast-clock frequency at the highest trim code, transistors | at most 125 | 41.758 | MHz | ff_hot code=31 | 23.258 | 41.758 | met on the schematic |
+| Fast-clock duty cycle at the lowest and highest trim code, transistors | at least 48, at most 52 | 49.885 | % | ff_cold code=31 | 49.885 | 50.011 | met on the schematic |
+| Fast-clock duty cycle under mismatch at the highest trim code, transistors | at least 48, at most 52 | 49.823 | % | ss_cold code=31 sample 1 | 49.823 | 50.106 | met on the schematic |
+| Fast-clock frequency at the highest trim code, transistors | at most 125 | 42.006 | MHz | ff_hot code=31 | 22.726 | 42.006 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic at tt, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.08402 | mA | tt code=31 | 0.08402 | 0.08402 | met on the schematic |
-| Jitter sigma over fast period after calibration, model | at least 2, at most 4 | 2.8803 |  | ff_hot | 2.8803 | 2.9804 | met on the schematic |
-| Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 | 0.50267 |  | ss_cold | 0.49804 | 0.50267 | met on the schematic |
-| Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 | 0.0097854 |  | ss_hot | 8.4162e-05 | 0.0097854 | met on the schematic (stretch) |
-| Mean slow period of the model against the transistors | at most 3 | 0.39439 | % | ff_cold | 0.21718 | 0.39439 | met on the schematic |
+| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.2426 | mA | tt code=31 | 0.2426 | 0.2426 | met on the schematic |
+| Jitter sigma over fast period after calibration, model | at least 2, at most 4 | 2.8931 |  | ff_hot | 2.8931 | 2.9634 | met on the schematic |
+| Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 | 0.49808 |  | ss_hot | 0.49808 | 0.50005 | met on the schematic |
+| Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 | 0.004449 |  | tt | 6.8664e-05 | 0.004449 | met on the schematic (stretch) |
+| Mean slow period of the model against the transistors | at most 3 | 0.38144 | % | ff_cold | 0.21638 | 0.38144 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 | 0.4611 | ns | tt | 0.4611 | 0.4611 | met |
 | Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
 | Routing violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.674 | ns | ff_cold sample 11 | 55.674 | 87.123 | met on the schematic |
-| Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.65 | kHz | ss_hot sample 9 | 176.65 | 193.72 | met on the schematic |
-| Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.06 | kHz | ss_hot, 3sigma of 30 samples | 172.06 | 194.82 | met on the schematic |
+| Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.589 | ns | ff_cold sample 20 | 55.589 | 87.599 | met on the schematic |
+| Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.63 | kHz | ss_hot sample 9 | 176.63 | 193.7 | met on the schematic |
+| Untrimmed slow-clock frequency, mean plus and minus three sigma over 30 mismatch samples, transistors | at least 150, at most 400 | 172.04 | kHz | ss_hot, 3sigma of 30 samples | 172.04 | 194.79 | met on the schematic |
 | Closed-loop peaking of the comparator's hysteresis current loop, vref to the resistor voltage, transistors | at most 0.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Slow edges scored after ready by the function rows, transistors and logic, bypass code 0 | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| FCLK 5 to 10 us into the first calibration trial against the fast oscillator at code 16, transistors and logic at tt | at most 3 | 0.6239 | % | tt | 0.6239 | 0.6239 | met on the schematic |
+| Raw bits unequal to FCLK just before their slow edge, every slow edge after the first, transistors and logic, bypass code 0 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Worst FCLK error of codes 1, 2, 4 and 8 in bypass and code 16 in the first calibration trial, each against the fast oscillator at the same code, transistors and logic at tt | at most 3 | 0.1858 | % | tt | 0.1858 | 0.1858 | met on the schematic |
 | FCLK of the 32 trim codes rising with code in the model's block runs, transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 71.1 ns at tt, 82.8 ns at ss_cold, 57.5 ns at ff_hot, 79.5 ns at ss_hot, 58.4 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready. With bypass low the model calibrates to a counted jitter of 2.88 to 2.98 fast periods and reaches ready 5.6 to 7.4 ms after enable (doc/datasheet.md has the settled codes). The supply current of 0.084 mA at code 31 is that of the analog transistors, averaged over the slow period after the hold release. The routed logic has 540 cells (5,405 um² of standard cells) and an estimated 0.286 mW at tt with FCLK at 33.7 MHz, the ring's code 31 at tt, which would add 0.16 mA at 1.8 V (flow bench). The lag-1 figure of 0.0098 at ss_hot is within the sampling spread of 2^17 bits: the same testbench with seeds 2 and 3 gives -0.0008 and -0.0027 (recorded runs below).
+Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.96 fast periods and reaches ready 5.6 to 7.4 ms after enable (doc/datasheet.md has the settled codes). The supply current at code 31 and tt is 0.2426 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.1586 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed logic has 540 cells (5,405 um² of standard cells). The bench sources of the jitter, fast and model benches changed in this run (runs/bench_sources.md has the figures before and after).
 
 ## Curves
 
-The plots are written by `doc/plots.py` from the sign-off run of the CI of commit c172ab9 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`), and doc/datasheet.md shows them all: the triangle, the noise on Cint, FCLK per code, the calibration trajectory and the raw bits' statistics.
+The plots are written by `doc/plots.py` from the sign-off run of the CI of commit 56193a2 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`), and doc/datasheet.md shows them all: the triangle, the noise on Cint, FCLK per code, the calibration trajectory and the raw bits' statistics.
 
 ![Slow oscillator from enable at tt](doc/plots/slow_triangle_tt.png)
 
@@ -78,7 +79,7 @@ The noise amplifier core is drawn by `layout/noise_amp.tcl` from the kit's own d
 
 ## Use
 
-You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository, together with ngspice (with d_cosim and Icarus's libvvp), xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs them in a venv under build/), and the sky130A PDK under `$PDK_ROOT`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -87,7 +88,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make drift` | Calibrates the model at -40 C and 1.62 V and moves it to 125 C and 1.98 V, and the other way, at the tt, ss and ff corners (about 20 CPU minutes a corner, not in CI) |
 | `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the logic testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` |
 
-`signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` installs the Python packages and runs `make test` on a clean build.
+`signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` creates a venv under build/venv (installing python3-venv if the system lacks it), installs the Python packages there, puts it first on PATH and runs `make test` on a clean build; it passes with an empty HOME and with a Debian python3 that refuses installs into the system. For runs by hand, `python3 -m venv build/venv && build/venv/bin/pip install numpy scipy pytest matplotlib` and `build/venv/bin` first on PATH do the same.
 
 ## Ports
 
@@ -109,7 +110,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.8 MHz at code 0 to 33.7 MHz at code 31 at tt (fast bench in the CI run of commit c172ab9). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.74 MHz at code 0 to 33.60 MHz at code 31 at tt (fast bench in the CI run of commit 56193a2). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
@@ -146,21 +147,20 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 
 | Bench | Runs in CI | CPU per run | CPU minutes |
 |---|---|---|---|
-| top, code 0 (tt, ss_cold, ff_hot) | 3 | 1949 s | 97.5 |
-| top, code 31 (tt), to one period after the hold release | 1 | 1975 s | 32.9 |
-| slow (5 corners, 30 samples at ss_hot), transistor hold flops at a 1 ns cap | 35 | 150 s | 87.5 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold), transistor hold flops at a 1 ns cap, stop on the 12th slow edge | 65 | 163 s | 176.1 |
-| fast, code 31 (5 corners, 30 samples at three corners), 200 ps cap, stop on the 13th FCLK edge | 95 | 14 s | 21.4 |
-| fast, code 0 (5 corners) | 5 | 31 s | 2.6 |
-| model (5 corners): block runs, the transistor oscillator beside them, then 2^17 bits in Icarus | 5 | 661 s | 55.1 |
-| trim_order (tt): top with bypass low to 10.3 us, the fast deck at code 16 beside it | 1 | 448 s | 7.5 |
-| flow (no corners): stock ORFS on two cores, then OpenSTA at four corners | 1 | 287 s wall | about 4.5 |
-| logic (no corners), tia_loop, hyst_loop | 11 | under 15 s | 0.3 |
-| faults: the Miller capacitor at five corners (tia_loop), the short trim mirror at five corners (model), the search (logic) | 11 | | about 36, of which the model's ngspice runs print 25.6 |
-| the rest: Python packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the logic testbench | | | about 1 |
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 824 s | 41.2 |
+| top, code 31 (tt), to one period after the hold release | 1 | 848 s | 14.1 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), clock-gated hold flops, 2 ns cap, stop on the 12th slow edge | 65 | 54 s | 58.3 |
+| slow (5 corners, 30 samples at ss_hot), clock-gated hold flops, 2 ns cap | 35 | 35 s | 20.7 |
+| model (5 corners): block runs, the transistor oscillator beside them, then 2^17 bits in Icarus | 5 | 202 s | 16.8 |
+| fast (codes 0 and 31 at 5 corners, 30 samples at code 31 at three corners), 200 ps cap, stop on the 13th FCLK edge | 100 | 5 s | 9.0 |
+| trim_order (tt): top with bypass low through five trim codes to 9.9 us, the fast deck at the same codes beside it | 1 | 133 s | 2.2 |
+| flow (no corners): stock ORFS on two cores, then OpenSTA at four corners | 1 | 141 s wall | 2.4 |
+| logic (no corners), tia_loop, hyst_loop | 11 | under 5 s | 0.1 |
+| faults: the Miller capacitor at five corners (tia_loop), the short trim mirror at five corners (model, stopped before Icarus when the FCLK table falls), the search (logic) | 11 | | 5.2 |
+| the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the logic testbench | | | not timed apart |
 
-The per-run times are the sums over the run folders of the clean-clone `.ci/run` of commit c172ab9 (for the model bench, the CPU time that it prints for its two ngspice runs plus its Icarus run), with all eight cores busy and two other runs beside them, so each run took about half as long again as in the CI of commit 5f4db2b (the top run at code 0 1949 s against 1235 s). That CI took 79 min 56 s of wall time and 428.9 CPU minutes (`/usr/bin/time -v`: 25,595 s user and 136 s system), against the aims of 30 minutes and 200 CPU minutes, so a 2-core machine would need about three and a half hours. The item stays open in `signoff/pending` (ci_time). The jitter and slow benches' 100 transients of the slow oscillator need the 1 ns gear cap for the transistor hold flops, and three attempts at a coarser step are recorded in runs/bench_time.md. The model bench's block runs first took 335 s a corner with the slow blocks and the ring in one circuit, because every unpowered device was still evaluated at each of the ring's time points, and 178 s once the ring was sourced as a second circuit in the same process and measured over four FCLK periods a code. The model fault reruns that bench at all five corners. Commit 5f4db2b, before the model, the logic bench and the flow, took 37 min 16 s and 289.7 CPU minutes.
+The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit 56193a2, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 26 min 49 s of wall time and 168.2 CPU minutes (`/usr/bin/time -v`: 9,981.8 s user and 108.0 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 15 minutes; a 2-core machine would need about 85 minutes. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md), and the faults from about 36 to 5 once the model bench stopped before its Icarus run on a falling FCLK table.
 
 ## Open items
 
-Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan and of the first cut in `doc/design_review.rst`.
+Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints: the XOR decorrelator, the online health tests, and the design review's G5, G6, G8 and G9, which are not repaired yet. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan and of the first cut in `doc/design_review.rst`.

@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it:
 - **model**: the real-number model of the analog macro running the calibration RTL, with its parameters taken from block runs on transistors at the same corner;
 - **flow**: the control logic after the stock OpenROAD flow on sky130_fd_sc_hd.
 
-Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit c172ab9 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
+Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit 56193a2 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
 
 ## Block diagram
 
@@ -65,33 +65,36 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 |---|---|---|---|---|---|---|
 | **Slow oscillator** | | | | | | |
 | Slow-clock frequency, untrimmed | five corners | 177.1 | 205.2 | 231.2 | kHz | schematic |
-| Slow-clock frequency under mismatch | ss_hot, least of 30 samples; mean minus 3 sigma 172.06 | 176.65 |  | 193.72 | kHz | schematic |
+| Slow-clock frequency under mismatch | ss_hot, least of 30 samples; mean minus 3 sigma 172.04 | 176.63 |  | 193.70 | kHz | schematic |
 | First rising SCLK edge after enable | five corners | 9.36 | 11.04 | 13.18 | us | schematic |
 | Triangle window (upper minus lower trip point) | static DC sweeps, five corners | 0.285 | 0.289 | 0.291 | V | schematic (model block runs) |
-| Comparator delay at the triangle slope | upper and lower trip, five corners | 10.7 |  | 54.7 | ns | schematic (model block runs) |
-| Slow-clock jitter sigma, .noise estimate (specification's figure) | thermal, from fs upward, times sqrt 2, over the transient slope, five corners | 57.5 | 71.1 | 82.8 | ns | extracted |
-| Slow-clock jitter sigma under mismatch | ss_cold and ff_cold, 30 samples each | 55.67 |  | 87.12 | ns | extracted |
+| Comparator delay at the triangle slope | upper and lower trip, five corners | 10.6 |  | 54.7 | ns | schematic (model block runs) |
+| Slow-clock jitter sigma, .noise estimate (specification's figure) | thermal, from fs upward, times sqrt 2, over the transient slope, five corners | 57.4 | 71.0 | 82.7 | ns | extracted |
+| Slow-clock jitter sigma under mismatch | ss_cold and ff_cold, 30 samples each | 55.59 |  | 87.60 | ns | extracted |
 | 1/f part of the jitter, reported apart | five corners | 1.44 | 2.03 | 2.94 | ns | extracted |
-| Counted period sigma (what the logic measures) | same spectrum, half-period weighting, five corners | 192.2 | 238.7 | 275.3 | ns | extracted |
+| Counted period sigma (what the logic measures) | same spectrum, half-period weighting, five corners | 191.9 | 238.4 | 275.0 | ns | extracted |
 | Phase margin of the amplifier loop | real load, five corners | 71.7 | 72.4 | 74.5 | deg | extracted |
 | Amplifier closed-loop bandwidth | tap to tia_out, five corners | 799 | 1056 | 1288 | kHz | extracted |
-| OTA gm over pump current | five corners | 36.0 | 45.3 | 53.5 | 1/V | extracted |
+| OTA gm over pump current | five corners | 36.0 | 45.2 | 53.4 | 1/V | extracted |
 | **Fast oscillator** | | | | | | |
-| FCLK at code 0 | five corners | 5.61 | 7.78 | 8.88 | MHz | schematic |
-| FCLK at code 31 | five corners (specification: at most 125) | 23.26 | 33.75 | 41.76 | MHz | schematic |
-| FCLK duty cycle | codes 0 and 31, five corners | 49.880 | 49.988 | 50.005 | % | schematic |
-| FCLK duty cycle under mismatch | code 31, 30 samples at tt, ss_cold and ff_hot | 49.792 |  | 50.126 | % | schematic |
-| FCLK in the first calibration trial against the fast oscillator at code 16 | tt, bypass low |  | 0.62 |  | % | schematic with the logic |
+| FCLK at code 0 | five corners | 5.68 | 7.74 | 8.63 | MHz | schematic |
+| FCLK at code 31 | five corners (specification: at most 125) | 22.73 | 33.60 | 42.01 | MHz | schematic |
+| FCLK duty cycle | codes 0 and 31, five corners; typical at code 0 | 49.885 | 49.986 | 50.011 | % | schematic |
+| FCLK duty cycle under mismatch | code 31, 30 samples at tt, ss_cold and ff_hot | 49.823 |  | 50.106 | % | schematic |
+| FCLK of the ring driven by the logic against the fast oscillator, worst of codes 1, 2, 4 and 8 in bypass and 16 in the first calibration trial | tt |  | 0.19 |  | % | schematic with the logic |
 | **Whole circuit** | | | | | | |
-| Analog supply current | code 31, tt (specification: at most 0.6 mA) |  | 0.084 |  | mA | schematic |
+| Supply current, analog and logic | code 31, tt, FCLK 33.57 MHz (specification: at most 0.6 mA) |  | 0.243 |  | mA | schematic and flow |
+| Analog supply current | code 31, tt |  | 0.084 |  | mA | schematic |
 | Analog supply current | code 0, tt, ss_cold and ff_hot | 0.056 | 0.061 | 0.072 | mA | schematic |
+| Supply current, analog and logic | code 0, tt, ss_cold and ff_hot | 0.086 | 0.097 | 0.099 | mA | schematic and flow |
 | Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.286 |  | mW | flow |
 | Slow edges after ready strobing exactly one correct bit | bypass code 0, eight scored edges, tt, ss_cold and ff_hot | 1 | 1 | 1 |  | schematic with the logic |
+| Raw bits unequal to FCLK just before their slow edge | bypass code 0, 10 to 11 scored edges, tt, ss_cold and ff_hot | 0 | 0 | 0 |  | schematic with the logic |
 | **Calibration** | | | | | | |
-| Counted jitter over FCLK period after calibration | 2^17 bits after ready, five corners (specification: 2 to 4) | 2.880 | 2.936 | 2.980 |  | model |
-| Ones fraction of the raw bits | 2^17 bits after ready (specification: 0.49 to 0.51) | 0.4980 | 0.4980 | 0.5027 |  | model |
-| Lag-1 autocorrelation magnitude of the raw bits | 2^17 bits after ready (stretch goal: at most 0.01) | 0.0001 | 0.0023 | 0.0098 |  | model |
-| Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.22 | 0.29 | 0.39 | % | model |
+| Counted jitter over FCLK period after calibration | 2^17 bits after ready, five corners (specification: 2 to 4) | 2.893 | 2.963 | 2.963 |  | model |
+| Ones fraction of the raw bits | 2^17 bits after ready (specification: 0.49 to 0.51) | 0.4981 | 0.4995 | 0.5001 |  | model |
+| Lag-1 autocorrelation magnitude of the raw bits | 2^17 bits after ready (stretch goal: at most 0.01) | 0.0001 | 0.0044 | 0.0044 |  | model |
+| Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.22 | 0.26 | 0.38 | % | model |
 | Enable to ready, calibrating | bypass low, five corners | 5.63 | 6.36 | 7.36 | ms | model |
 | **Control logic** | | | | | | |
 | Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.461 |  |  | ns | flow |
@@ -104,7 +107,7 @@ The macro starts when enable rises. The charge pump ramps Cint from vss and the 
 | Event | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Enable to first rising SCLK edge | 9.36 | 11.04 | 13.18 | us | schematic |
-| Enable to ready, bypass high (four SCLK edges) | 22.5 | 25.8 | 30.5 | us | schematic with the logic, tt, ss_cold and ff_hot |
+| Enable to ready, bypass high (four SCLK edges) | 22.7 | 26.1 | 30.7 | us | schematic with the logic, tt, ss_cold and ff_hot |
 | Enable to ready, calibrating (1297 SCLK periods) | 5.63 | 6.36 | 7.36 | ms | model |
 | Rising SCLK edge to strobe | 2 | | 3 | FCLK cycles | RTL |
 | Strobe width | 1 | 1 | 1 | FCLK cycles | RTL |
@@ -119,11 +122,11 @@ The search ends with the ring at the highest code whose window sum stays at or b
 
 | Corner | Trim at ready | Trim at the end | Trim steps after ready | Mean FCLK over the record (MHz) | Counted period sigma (ns) | Ratio | Enable to ready (ms) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 5 | 10 | 12.28 | 238.9 | 2.936 | 6.36 |
-| ss_cold | 8 | 8 | 6 | 10.76 | 273.9 | 2.950 | 7.36 |
-| ff_hot | 8 | 9 | 3 | 14.46 | 199.0 | 2.880 | 5.63 |
-| ss_hot | 6 | 7 | 3 | 10.81 | 275.4 | 2.980 | 7.11 |
-| ff_cold | 7 | 7 | 2 | 15.26 | 192.3 | 2.939 | 5.70 |
+| tt | 5 | 5 | 6 | 12.39 | 239.2 | 2.963 | 6.36 |
+| ss_cold | 8 | 8 | 4 | 10.75 | 274.3 | 2.948 | 7.36 |
+| ff_hot | 9 | 8 | 3 | 14.53 | 199.2 | 2.893 | 5.63 |
+| ss_hot | 6 | 7 | 7 | 10.61 | 275.7 | 2.925 | 7.11 |
+| ff_cold | 8 | 8 | 6 | 15.26 | 192.5 | 2.938 | 5.70 |
 
 Note that the model draws its period noise from the counted period sigma of the .noise spectrum. A seeded-noise transient of the transistor slow oscillator on the extracted core counts 1.1 % more at tt and 1.7 % more at ff_cold (README, recorded runs), because the ramp current varies along each ramp, so the ratio on silicon is expected that much above the model's.
 
@@ -133,7 +136,7 @@ Note that the model draws its period noise from the counted period sigma of the 
 |---|---|---|---|
 | Noise amplifier core (drawn) | 162.9 by 215.3 um, 35,041 um2 | part of the analog supply current | layout |
 | Control logic | 540 cells, 5,405 um2 of standard cells | 0.286 mW at tt and FCLK 33.7 MHz | flow |
-| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW) | schematic |
+| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW); with the logic at FCLK 33.57 MHz, 0.243 mA | schematic and flow |
 
 The logic is far above the plan's budget of about 150 cells, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
 
@@ -171,6 +174,9 @@ The items below are open in `signoff/pending`, which the test command prints.
 |---|---|
 | XOR decorrelator on the raw bits | not built |
 | Online health tests of the raw bits | not built |
-| CI time | the clean-clone CI of commit c172ab9 took 79 min 56 s and 428.9 CPU minutes against aims of 30 minutes and 200 CPU minutes |
+| Ready at the trim ends, design review G5 | no floor yet: a collapsed noise source at code 31 can still give ready |
+| Flow slack parser, design review G6 | a non-finite slack is not rejected yet |
+| Model fault, design review G8 | the planted fault moves a block-run check, not a model figure |
+| ss_hot bit statistics, design review G9 | the review's run failed three SP 800-22 tests at ss_hot; not investigated yet |
 
 The analog blocks other than the noise amplifier core are not drawn, so their figures carry estimated wire loads only, and the macro's total area is not known yet.

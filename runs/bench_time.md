@@ -164,4 +164,59 @@ The same charge tolerance did not help the top run. With chgtol 1e-16, trapezoid
 
 The clean-clone CI of commit 95d0673 (slow bench and jitter transient at gear, chgtol 1e-16 and a 5 ns cap, with two seeded-period runs beside it for its first 20 minutes) took 25 min 3 s and 9,291 s of user CPU and ended SIGNOFF FAIL: in 9 of the 60 jitter mismatch samples at ff_cold the hold rose again after its release (sample 4 first at 24.76 us), so the flops still lost their state. The seeded-period run at ff_cold on the same commit lost them from 64.73 us on (84 returns), while the run at tt kept them over 1993 periods and counted 241.37 against 238.71 ns (+1.1 %), gain 1.0099 and residual 12.0 ns, as with the XSPICE flops. The charge tolerance is therefore not the whole cause, and commit 5f4db2b returned the slow bench, the jitter transient and the seeded-period run to gear with a 1 ns cap and the default chgtol. The jitter transient keeps its stop on the twelfth rising sclk edge and the five skipped periods.
 
-Three attempts at the 1 ns cap of the slow oscillator's transients are now recorded: XSPICE hold flops (exact, but an ideal part in the IP), a 2 ns cap (lost the hold at ff_hot with trtol 7), and chgtol 1e-16 with a 5 ns cap (lost it under mismatch at ff_cold). The CPU time that the 1 ns cap costs stays open in `signoff/pending` (ci_time).
+Three attempts at the 1 ns cap of the slow oscillator's transients are now recorded: XSPICE hold flops (exact, but an ideal part in the IP), a 2 ns cap (lost the hold at ff_hot with trtol 7), and chgtol 1e-16 with a 5 ns cap (lost it under mismatch at ff_cold). The CPU time that the 1 ns cap cost stayed open in `signoff/pending` (ci_time) until the third round below, where the clock gate together with chgtol 1e-16 let the 2 ns cap hold.
+
+## Third round: the hold flops' clock gate and a 2 ns cap
+
+### Two ways the hold flops lose their state
+
+Each hypothesis ran once at tt, and the same decks at the four other corners, as the slow bench's deck at gear, reltol 1e-4, a 5 ns cap, trtol 7 and the default chgtol, on the cells of commit d217271 (`signoff sim` of three deck variants with `--samples 0`; the decks are not kept). The bench's check fails a run whose hold is still high 100 ns after the second rising sclk edge or rises again later, or is already low 20 ns before it.
+
+| Variant | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| A: flops clocked by sclk (before commit 94c1844) | returned at 21.6 us | returned at 24.5 us | released on the first edge, returned at 32.0 us | held | held |
+| B: A with a clkbuf_4 ahead of the flops (clock pin edge 0.04 to 0.05 ns against 0.2 ns on sclk) | returned at 40.9 us | held | released on the first edge | held | held |
+| C: a dlclkp_1 gate that passes sclk while hold is high (slow_osc since commit 94c1844) | held | released on the first edge | released on the first edge | released on the first edge | held |
+
+A sharper clock edge (B) did not help, so a slow edge at the clock pins is not the cause. The gate (C) stopped every return after the release, so one cause is the clocking of the flops on every slow edge after it. The early releases under C came from the first edge, where the second flop took the first flop's new output within the same coarse step. With chgtol at 1e-16 C the truncation error takes the latch nodes into account and the first edge resolves in order (five corners in the table of the earlier round above), and the gate removes the later edges.
+
+### The 5 ns cap under mismatch
+
+Gear, reltol 1e-4, chgtol 1e-16, the gate and a 5 ns cap (commit d217271) kept the hold in all 35 runs of the slow bench (five corners and 30 samples at ss_hot), but lost it in 2 of 60 jitter mismatch samples (ss_cold sample 29 at 32.54 us and ff_cold sample 16 at 49.52 us; `signoff sim signoff/davtrng.toml jitter --samples 30`). Sample 29 rerun with the flops' inner nodes saved shows the second flop's slave latch flip within a single 0.4 ns step at 32.539 us while the comparator switched, with its clock low and no input moving: the Newton solution at that time point fell into the latch's other state after a 3.9 ns step. The jitter runs of the same commit also failed at ss_hot, because the noise deck's operating point needed gmin stepping there with the gate on sclk, which the bench reports as a failed run; the split-block decks now load sclk with the sampler and the logic flop only, and the log check fails an operating point only when no fall-back completes it (doc/failures.rst).
+
+### The 2 ns cap against the 1 ns cap
+
+With the gate, gear, reltol 1e-4, chgtol 1e-16 and a 2 ns cap, all 100 runs kept the hold: the slow bench at the five corners and 30 mismatch samples at ss_hot, and the jitter bench at the five corners and 30 samples at ss_cold and at ff_cold. Against the same runs at gear, reltol 1e-4, the default chgtol and a 1 ns cap (the setting of commits 5f4db2b to c172ab9, here with the gate), which also kept the hold in all 100:
+
+| Figure | Runs in both | Largest difference |
+|---|---|---|
+| slow: freq_khz | 35 | 0.018 % |
+| slow: first_edge_us | 35 | 0.009 % |
+| jitter: sigma_ns | 65 | 0.030 % |
+| jitter: fs_khz | 65 | 0.047 % |
+| jitter: slope_v_per_us | 65 | 0.001 % |
+
+The accepted tolerance was 0.1 % of each figure, a tenth of the least relative margin of the rows these benches serve (slow_frequency_mismatch_3sigma, 172.06 kHz against 150 kHz in the CI of commit c172ab9, is 13 % inside). Every corner and seed with both figures is in runs/step_comparison.md, written by `runs/compare_steps.py`. The tran of one jitter run (ff_cold sample 1), rerun alone three side by side, took 23.8 s of CPU at 5 ns, 36.6 s at 2 ns and 56.0 s at 1 ns. The slow and jitter benches take the 2 ns cap from commit b10936d on.
+
+### Top and model benches
+
+The top bench already saves only the vectors that its scripts read (now with v(fclk) for the raw check), and its 0.5 ns trapezoidal cap was studied in the first round above: every coarser step or looser truncation setting let the TSPC divider or a kit flop lose its state. It was not changed. The model bench's fault (trim_bit3_short) is caught at every corner by the FCLK table check, which comes from the block runs before the Icarus run, so the bench now stops there when the table falls and prints `fclk_rises = 0`: with the fault applied, `signoff sim signoff/davtrng.toml model --corner tt` reported the row fclk_table_rises missed (0 against at least 1) in 2 min 46 s of wall time and 3 min 3 s of CPU, without the 2^17-bit Icarus run. The model bench at tt without the fault took 2 min 40 s of wall time and 2 min 58 s of CPU (commit d217271).
+
+### Clean-clone CI of commit 56193a2
+
+The clean-clone `.ci/run` of commit 56193a2 (shared/ beside it, an empty HOME, nothing else running on the 8-core machine) took 26 min 49 s of wall time and 168.2 CPU minutes (`/usr/bin/time -v`: 9,981.8 s user and 108.0 s system), and ended SIGNOFF PASS for noise_amp and for davtrng, with all 27 rows of davtrng met and its three planted faults caught. The sums of the wall times of its run folders, with all eight cores busy, so that a sum stands for the bench's CPU time:
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 41.2 min | 900 s (tt) |
+| top, code 31 (tt) | 1 | 14.1 min | 848 s |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), 2 ns cap | 65 | 58.3 min | 66 s |
+| slow (5 corners, 30 samples at ss_hot), 2 ns cap | 35 | 20.7 min | 40 s |
+| model (5 corners) | 5 | 16.8 min | 217 s |
+| fast (codes 0 and 31 at 5 corners, 90 samples at code 31) | 100 | 9.0 min | 11 s |
+| trim_order (tt) | 1 | 2.2 min | 133 s |
+| flow (two cores) | 1 | 2.4 min | 141 s |
+| faults: trim_bit3_short (model, 5 corners), search_keeps_wrong_side (logic), miller_cap_small (tia_loop, 5 corners) | 11 | 5.2 min | 116 s |
+| logic, tia_loop, hyst_loop | 11 | 0.1 min | 5 s |
+
+No run came near 20 minutes. Against the CI of commit c172ab9 (428.9 CPU minutes and 79 min 56 s with other runs beside it, about 286 CPU minutes without them), the jitter and slow benches fell from about 264 to 79 minutes with the clock gate and the 2 ns cap, and the three faults from about 36 to 5 minutes, because the model bench stops before its Icarus run when the FCLK table falls. A 2-core machine would need about 85 minutes. Both aims (30 minutes and 200 CPU minutes) are met, and ci_time has left `signoff/pending`.
