@@ -45,7 +45,6 @@ FAST_PERIODS = 4
 FAST_STOP_EDGE = FAST_SKIP + FAST_PERIODS + 1
 
 
-
 class BenchError(RuntimeError):
     pass
 

@@ -49,11 +49,12 @@ class Run:
     cpu: float
 
 
-def run_decks(work, decks, failures=FAILURE_PATTERNS, ends=None, messages=None, progress=print):
+def run_decks(work, decks, ends=None, messages=None, progress=print):
     """Run each deck in its own ngspice process and return its log and CPU seconds.
 
     decks maps a run name to its deck text. A run fails on a non-zero exit, a
-    line that matches failures or messages, or a missing line ends[name].
+    line that matches FAILURE_PATTERNS or messages, an operating point that no
+    fall-back completed, or a missing line ends[name].
     """
     work = Path(work)
     ends = ends or {}
@@ -83,7 +84,7 @@ def run_decks(work, decks, failures=FAILURE_PATTERNS, ends=None, messages=None, 
     for name in decks:
         code, cpu = ended[name]
         text = (work / f"{name}.log").read_text(errors="replace")
-        failure = failures.search(text)
+        failure = FAILURE_PATTERNS.search(text)
         message = messages.search(text) if messages else None
         if code != 0 or failure or message:
             reason = (message or failure).group(0).strip() if (message or failure) else f"exit code {code}"
