@@ -206,29 +206,29 @@ def test_deck_edits_fail_on_missing_line():
     assert trim_order.replace_line("x\n.save v(a)\ny\n", r"^\.save .*$", ".save v(c)") == "x\n.save v(c)\ny\n"
 
 
-def test_fast_deck_fails_without_its_run(tmp_path, monkeypatch):
+def edited_bench(tmp_path, monkeypatch, name, old, new):
+    """A copy of benches/NAME with one edit, under a project root that trim_order then reads."""
+    text = (ROOT / "benches" / name).read_text()
+    assert old in text
     (tmp_path / "benches").mkdir()
-    text = (ROOT / "benches" / "fast.sp").read_text()
-    (tmp_path / "benches" / "fast.sp").write_text(text.replace("stop when v(done) > 0.5\nrun\n", "run\n"))
+    (tmp_path / "benches" / name).write_text(text.replace(old, new))
     monkeypatch.setattr(trim_order, "ROOT", tmp_path)
+
+
+def test_fast_deck_fails_without_its_run(tmp_path, monkeypatch):
+    edited_bench(tmp_path, monkeypatch, "fast.sp", "stop when v(done) > 0.5\nrun\n", "run\n")
     with pytest.raises(trim_order.BenchError):
         trim_order.fast_deck(tmp_path, "header.spice", "cells.spice", [1, 2])
 
 
 def test_fast_deck_fails_without_its_counter(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    text = (ROOT / "benches" / "fast.sp").read_text()
-    (tmp_path / "benches" / "fast.sp").write_text(text.replace("acount7 rise6 d_fclk NULL NULL rise7 NULL count_flop\n", ""))
-    monkeypatch.setattr(trim_order, "ROOT", tmp_path)
+    edited_bench(tmp_path, monkeypatch, "fast.sp", "acount7 rise6 d_fclk NULL NULL rise7 NULL count_flop\n", "")
     with pytest.raises(trim_order.BenchError):
         trim_order.fast_deck(tmp_path, "header.spice", "cells.spice", [1, 2])
 
 
 def test_top_deck_fails_on_changed_source(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    text = TOP.read_text()
-    (tmp_path / "benches" / "top.sp").write_text(text.replace("vcode3 code3 0 {vdd*b3}", "vcode3 code3 0 0"))
-    monkeypatch.setattr(trim_order, "ROOT", tmp_path)
+    edited_bench(tmp_path, monkeypatch, "top.sp", "vcode3 code3 0 {vdd*b3}", "vcode3 code3 0 0")
     with pytest.raises(trim_order.BenchError):
         trim_order.top_deck(tmp_path, "header.spice", "cells.spice")
 
