@@ -13,16 +13,6 @@ from meas import bits, power, raw, wave  # noqa: E402
 POWER_RECORD = ROOT / "flow" / "logic_power.txt"
 
 
-def fclk_frequency(time, fclk, level, start, end):
-    """Mean FCLK frequency over its whole periods between start and end."""
-    rise = wave.edges(time, fclk, level, rising=True)
-    rise = rise[(rise >= start) & (rise <= end)]
-    if rise.size < 2:
-        raise wave.WaveformError(f"{rise.size} rising fclk edges between {start * 1e6:.4f} and "
-                                 f"{end * 1e6:.4f} us, two needed")
-    return (rise.size - 1) / (rise[-1] - rise[0])
-
-
 def supply_current(analog, fclk, vdd, record):
     """Analog and logic supply current in A, the logic's from the flow's record at this FCLK."""
     logic = record.current(fclk, vdd)
@@ -57,7 +47,7 @@ def main():
 
     # Add the logic at the FCLK of the same periods. The record holds the flow's
     # figures at tt, so at another corner the logic's share is only an estimate.
-    fclk = fclk_frequency(time, plot["v(fclk)"], level, periods[0], periods[-1])
+    fclk = wave.window_frequency(time, plot["v(fclk)"], level, periods[0], periods[-1])
     record = power.read_record(POWER_RECORD)
     idd, logic = supply_current(analog, fclk, vdd, record)
     print(f"hold_release_edge = {hold_edge}")

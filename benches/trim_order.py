@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas.raw import RawFileError, find_plot, read_raw  # noqa: E402
 from meas.run import RunError, run_decks  # noqa: E402
+from meas import wave  # noqa: E402
 from meas.wave import WaveformError, edges  # noqa: E402
 
 BITS = (4, 3, 2, 1, 0)
@@ -153,23 +154,18 @@ def fast_raw(work, code):
     return work / f"fast_{code:02d}.raw"
 
 
-def window_rises(time, signal, level, start, stop):
-    rise = edges(time, signal, level, rising=True)
-    rise = rise[(rise >= start) & (rise <= stop)]
-    if rise.size < 9:
-        raise WaveformError(f"{rise.size} rising edges between {start * 1e6:.2f} and {stop * 1e6:.2f} us, 9 needed")
-    return rise
+# Rising FCLK edges that a window must hold
+WINDOW_RISES = 9
 
 
 def window_frequency(time, signal, level, start, stop):
     """Mean frequency over the whole periods between start and stop."""
-    rise = window_rises(time, signal, level, start, stop)
-    return (rise.size - 1) / (rise[-1] - rise[0])
+    return wave.window_frequency(time, signal, level, start, stop, WINDOW_RISES)
 
 
 def window_drift(time, signal, level, start, stop):
     """Frequency change from the first to the second half of the window, in percent."""
-    rise = window_rises(time, signal, level, start, stop)
+    rise = wave.window_rises(time, signal, level, start, stop, WINDOW_RISES)
     half = rise.size // 2
     first = half / (rise[half] - rise[0])
     second = (rise.size - 1 - half) / (rise[-1] - rise[half])
@@ -182,8 +178,8 @@ def code_seen(time, trim, level, start, stop):
     if not inside.any():
         return -1
     code = 0
-    for bit, wave in zip(BITS, trim):
-        high = wave[inside] >= level
+    for bit, pin in zip(BITS, trim):
+        high = pin[inside] >= level
         if high.all():
             code |= 1 << bit
         elif high.any():

@@ -33,6 +33,22 @@ def frequency(time, signal, level, skip=0, periods=None):
     return (rise.size - 1) / (rise[-1] - rise[0])
 
 
+def window_rises(time, signal, level, start, stop, least=2):
+    """Rising edges between start and stop, at least least of them."""
+    rise = edges(time, signal, level, rising=True)
+    rise = rise[(rise >= start) & (rise <= stop)]
+    if rise.size < least:
+        raise WaveformError(f"{rise.size} rising edges between {start * 1e6:.4f} and {stop * 1e6:.4f} us, "
+                            f"{least} needed")
+    return rise
+
+
+def window_frequency(time, signal, level, start, stop, least=2):
+    """Mean frequency over the whole periods between start and stop."""
+    rise = window_rises(time, signal, level, start, stop, least)
+    return (rise.size - 1) / (rise[-1] - rise[0])
+
+
 def duty(time, signal, level, skip=0, periods=None):
     """Mean high time over whole periods, rising edge to rising edge."""
     rise = edges(time, signal, level, rising=True)[skip:]

@@ -95,11 +95,11 @@ def test_fclk_over_whole_periods():
     time = np.arange(0, 10e-6, 0.5e-9)
     for frequency in (8.1e6, 33.7e6):
         fclk = np.where((time * frequency) % 1 < 0.5, 1.8, 0.0)
-        measured = top_post.fclk_frequency(time, fclk, 0.9, 2e-6, 7e-6)
+        measured = top_post.wave.window_frequency(time, fclk, 0.9, 2e-6, 7e-6)
         print(f"{frequency * 1e-6} MHz: {measured * 1e-6:.4f} MHz")
         assert measured == pytest.approx(frequency, rel=2e-3)
     with pytest.raises(top_post.wave.WaveformError):
-        top_post.fclk_frequency(time, np.zeros_like(time), 0.9, 2e-6, 7e-6)
+        top_post.wave.window_frequency(time, np.zeros_like(time), 0.9, 2e-6, 7e-6)
 
 
 @pytest.mark.parametrize("vector", ["v(fclk)", "i(vdut)", "v(xdut.xslow.hold)"])
