@@ -159,7 +159,7 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 | faults: the Miller capacitor at five corners (tia_loop), the short trim mirror at five corners (model, stopped before Icarus when the FCLK table falls), the search (logic) | 11 | | 5.2 |
 | the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the logic testbench | | | not timed apart |
 
-The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit 56193a2, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 26 min 49 s of wall time and 168.2 CPU minutes (`/usr/bin/time -v`: 9,981.8 s user and 108.0 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 15 minutes; a 2-core machine would need about 85 minutes. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md), and the faults from about 36 to 5 once the model bench stopped before its Icarus run on a falling FCLK table.
+The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit 56193a2, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 26 min 49 s of wall time and 168.2 CPU minutes (`/usr/bin/time -v`: 9,981.8 s user and 108.0 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 15 minutes; a 2-core machine would need about 85 minutes. The clean-clone CI of commit 015bcb1, which only moves two helpers into meas/ and shares a test fixture, printed the same results table to the last digit and took 28 min 39 s and 176.6 CPU minutes (10,481.3 s user and 116.8 s system), its longest run 924 s (the top run at tt and code 0). The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md), and the faults from about 36 to 5 once the model bench stopped before its Icarus run on a falling FCLK table.
 
 ## Open items
 

@@ -219,4 +219,4 @@ The clean-clone `.ci/run` of commit 56193a2 (shared/ beside it, an empty HOME, n
 | faults: trim_bit3_short (model, 5 corners), search_keeps_wrong_side (logic), miller_cap_small (tia_loop, 5 corners) | 11 | 5.2 min | 116 s |
 | logic, tia_loop, hyst_loop | 11 | 0.1 min | 5 s |
 
-No run came near 20 minutes. Against the CI of commit c172ab9 (428.9 CPU minutes and 79 min 56 s with other runs beside it, about 286 CPU minutes without them), the jitter and slow benches fell from about 264 to 79 minutes with the clock gate and the 2 ns cap, and the three faults from about 36 to 5 minutes, because the model bench stops before its Icarus run when the FCLK table falls. A 2-core machine would need about 85 minutes. Both aims (30 minutes and 200 CPU minutes) are met, and ci_time has left `signoff/pending`.
+No run came near 20 minutes. Against the CI of commit c172ab9 (428.9 CPU minutes and 79 min 56 s with other runs beside it, about 286 CPU minutes without them), the jitter and slow benches fell from about 264 to 79 minutes with the clock gate and the 2 ns cap, and the three faults from about 36 to 5 minutes, because the model bench stops before its Icarus run when the FCLK table falls. The clean-clone CI of commit 015bcb1, which changes no bench's figures (two helpers moved into meas/ and a shared test fixture), printed the same table and took 28 min 39 s and 176.6 CPU minutes (10,481.3 s user and 116.8 s system), with its longest run at 924 s; the spread between the two runs is that of the machine. A 2-core machine would need about 85 to 90 minutes. Both aims (30 minutes and 200 CPU minutes) are met, and ci_time has left `signoff/pending`.
