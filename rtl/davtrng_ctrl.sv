@@ -12,7 +12,14 @@ module davtrng_ctrl (
     output logic       bit_out,
     output logic       strobe,
     output logic       ready,
-    output logic [4:0] trim
+    output logic [4:0] trim,
+    output logic       reset_n,
+    output logic       take,
+    output logic       decide,
+    output logic [15:0] sum,
+    output logic       tracking,
+    output logic       settling,
+    output logic       saturated
 );
 
     localparam logic [4:0] FIRST_TRIAL = 5'b10000;
@@ -29,6 +36,10 @@ module davtrng_ctrl (
     localparam logic [15:0] SEARCH_LIMIT = 16'd866;
     localparam logic [15:0] TRACK_LOW = 16'd722;
     localparam logic [15:0] TRACK_HIGH = 16'd1011;
+
+    // Floors at the trim ends, 2 and 4 fast periods (577.6 and 1155.2)
+    localparam logic [15:0] FLOOR_LOW = 16'd578;
+    localparam logic [15:0] FLOOR_HIGH = 16'd1155;
 
     typedef enum logic [1:0] {START, SETTLE, SEARCH, TRACK} phase_t;
 
@@ -47,13 +58,13 @@ module davtrng_ctrl (
     logic [2:0]  digits;
     logic        carry;
     logic [4:0]  digit_sum;
-    logic [15:0] sum;
     logic [8:0]  edge_index;
     logic        window_end;
-    logic        decide;
     logic        step_down;
     logic        step_up;
+    logic        past_end;
     logic [4:0]  probe;
+    logic [4:0]  settled;
 
     // Assert reset at once, release it on FCLK. bypass is synchronised in
     // the same block, so that its level has settled when reset is released.
@@ -67,6 +78,7 @@ module davtrng_ctrl (
         end
     end
     assign rst_n = reset_sync[1];
+    assign reset_n = rst_n;
 
     // Synchronise SCLK and find its rising edge
     always_ff @(posedge fclk or negedge rst_n) begin
@@ -89,6 +101,12 @@ module davtrng_ctrl (
     assign decide = window_end && digits == 3'd0;
     assign step_down = sum > TRACK_HIGH && trim != 5'd0;
     assign step_up = sum < TRACK_LOW && trim != 5'd31;
+    assign past_end = (sum > TRACK_HIGH && trim == 5'd0) || (sum < TRACK_LOW && trim == 5'd31);
+    assign settled = (sum > SEARCH_LIMIT) ? trim & ~probe : trim;
+    assign take = slow_edge & ready & ~restart;
+    assign tracking = phase == TRACK;
+    assign settling = phase == SETTLE;
+    assign saturated = count == 12'hfff;
 
     // Count FCLK cycles in each slow period. gap is loaded with the last
     // count and counts down with the next, so it ends the period holding
@@ -178,14 +196,16 @@ module davtrng_ctrl (
                 probe <= probe >> 1;
                 if (probe[0]) begin
                     phase <= TRACK;
-                    ready <= 1'b1;
+                    ready <= !((settled == 5'd31 && sum < FLOOR_LOW) || (settled == 5'd0 && sum > FLOOR_HIGH));
                 end
             end
 
-            // Step one code when the sum leaves the band
+            // Step one code when the sum leaves the band. At an end code
+            // that cannot step, hold ready low until the sum comes back.
             if (decide && phase == TRACK) begin
                 if (step_down)    trim <= trim - 5'd1;
                 else if (step_up) trim <= trim + 5'd1;
+                ready <= !past_end;
             end
 
             // Start the next window, after two discarded periods if trim moved
@@ -206,8 +226,8 @@ module davtrng_ctrl (
             bit_out <= 1'b0;
             strobe  <= 1'b0;
         end else begin
-            strobe <= slow_edge & ready & ~restart;
-            if (slow_edge & ready) bit_out <= raw;
+            strobe <= take;
+            if (take) bit_out <= raw;
         end
     end
 
