@@ -9,15 +9,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Each testbench with its sources and plusargs. The first keeps the SCLK sweep
-# and the reset test on synthetic clocks, the second runs the logic around
-# the model.
+LOGIC = ("rtl/davtrng_ctrl.sv", "rtl/davtrng_health.sv", "rtl/davtrng_xor.sv", "rtl/davtrng_logic.sv")
+CASES = (f"+cases={ROOT / 'tests' / 'cases'}",)
+
+# Each testbench with its sources, plusargs, the figure that counts its failed
+# checks besides failures, and the extra counts of its summary line. The
+# control testbench keeps the SCLK sweep and the reset test on synthetic
+# clocks, the logic and health testbenches run the logic around the model, the
+# healthy-source testbench drives the health tests alone with synthetic takes,
+# and the decorrelator testbench runs the logic in bypass on synthetic clocks.
 BENCHES = (
-    ("davtrng_ctrl_tb", ("rtl/davtrng_ctrl.sv", "rtl/tb/davtrng_ctrl_tb.sv"), ()),
-    ("davtrng_logic_tb",
-     ("rtl/davtrng_ctrl.sv", "model/davtrng_macro.sv", "rtl/tb/davtrng_logic_tb.sv"),
-     (f"+cases={ROOT / 'tests' / 'cases'}",)),
+    ("davtrng_ctrl_tb", ("rtl/davtrng_ctrl.sv", "rtl/tb/davtrng_ctrl_tb.sv"), (), None, ()),
+    ("davtrng_logic_tb", LOGIC + ("model/davtrng_macro.sv", "rtl/tb/davtrng_logic_tb.sv"), CASES, None, ()),
+    ("davtrng_health_tb", LOGIC + ("model/davtrng_macro.sv", "rtl/tb/davtrng_health_tb.sv"), CASES,
+     "health_failures", ()),
+    ("davtrng_healthy_tb", ("rtl/davtrng_health.sv", "rtl/tb/davtrng_healthy_tb.sv"), (), "health_failures",
+     ("alarms",)),
+    ("davtrng_xor_tb", LOGIC + ("rtl/tb/davtrng_xor_tb.sv",), (), "xor_failures", ()),
 )
+
+FIGURES = ("failures", "unknown_outputs", "health_failures", "xor_failures", "healthy_alarms")
 
 ERROR_LINE = re.compile(r"^\s*(logic|model): error:", re.MULTILINE)
 
@@ -30,25 +41,30 @@ def log(message):
     print(f"logic: {message}", flush=True)
 
 
-def parse_summary(name, output, returncode):
-    """Failures and unknown outputs from one testbench's own summary line.
+def parse_summary(name, output, returncode, extra=()):
+    """Counts from one testbench's own summary line, by name.
 
-    The testbench stops with $fatal after its summary when a check failed,
-    so a non-zero exit is taken only with a summary that counts failures and
-    the matching stop line. Anything else is an error, never a zero.
+    The line holds checks, failures and unknown_outputs, then the extra
+    counts in their order. The testbench stops with $fatal after its summary
+    when a check failed, so a non-zero exit is taken only with a summary that
+    counts failures and the matching stop line. Anything else is an error,
+    never a zero.
     """
     error = ERROR_LINE.search(output)
     if error:
         line = output[error.start():].splitlines()[0].strip()
         raise BenchError(f"{name} stopped: {line}")
 
-    summary = re.compile(
-        rf"^{re.escape(name)}: checks = (\d+) failures = (\d+) unknown_outputs = (\d+)\s*$",
-        re.MULTILINE)
+    fields = ("checks", "failures", "unknown_outputs") + tuple(extra)
+    counts = " ".join(rf"{field} = (\d+)" for field in fields)
+    summary = re.compile(rf"^{re.escape(name)}: {counts}\s*$", re.MULTILINE)
     found = summary.findall(output)
     if len(found) != 1:
         raise BenchError(f"{name} printed {len(found)} summary lines, one expected")
-    checks, failures, unknown = (int(value) for value in found[0])
+    values = dict(zip(fields, (int(value) for value in found[0])))
+    checks = values["checks"]
+    failures = values["failures"]
+    unknown = values["unknown_outputs"]
     if checks == 0:
         raise BenchError(f"{name} made no checks")
     if failures > checks:
@@ -58,7 +74,7 @@ def parse_summary(name, output, returncode):
         stop = re.findall(rf"{re.escape(name)}: (\d+) failed checks", output)
         if failures + unknown == 0 or [int(value) for value in stop] != [failures + unknown]:
             raise BenchError(f"{name} exited with code {returncode}")
-    return failures, unknown
+    return values
 
 
 def run(command, work, log_path):
@@ -79,7 +95,7 @@ def run(command, work, log_path):
     return process.wait(), "".join(lines)
 
 
-def run_bench(work, name, sources, plusargs):
+def run_bench(work, name, sources, plusargs, extra=()):
     vvp_path = work / f"{name}.vvp"
     log(f"compiling {name}")
     command = ["iverilog", "-g2012", "-Wall", "-o", str(vvp_path)] + [str(ROOT / source) for source in sources]
@@ -89,9 +105,19 @@ def run_bench(work, name, sources, plusargs):
 
     log(f"running {name}")
     returncode, output = run(["vvp", "-n", str(vvp_path)] + list(plusargs), work, work / f"{name}.log")
-    failures, unknown = parse_summary(name, output, returncode)
-    log(f"{name}: {failures} failed checks, {unknown} unknown outputs")
-    return failures, unknown
+    values = parse_summary(name, output, returncode, extra)
+    log(f"{name}: {values['failures']} failed checks, {values['unknown_outputs']} unknown outputs")
+    return values
+
+
+def add_figures(figures, values, group):
+    """Add one testbench's counts to the bench figures"""
+    figures["failures"] += values["failures"]
+    figures["unknown_outputs"] += values["unknown_outputs"]
+    if group:
+        figures[group] += values["failures"]
+    if "alarms" in values:
+        figures["healthy_alarms"] += values["alarms"]
 
 
 def main():
@@ -100,15 +126,20 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
-    failures = 0
-    unknown = 0
-    for name, sources, plusargs in BENCHES:
-        bench_failures, bench_unknown = run_bench(work, name, sources, plusargs)
-        failures += bench_failures
-        unknown += bench_unknown
+    # Run every testbench before judging, so that one error hides no other
+    figures = dict.fromkeys(FIGURES, 0)
+    errors = []
+    for name, sources, plusargs, group, extra in BENCHES:
+        try:
+            add_figures(figures, run_bench(work, name, sources, plusargs, extra), group)
+        except BenchError as error:
+            log(f"error: {error}")
+            errors.append(str(error))
+    if errors:
+        raise BenchError("; ".join(errors))
 
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for figure in FIGURES:
+        print(f"{figure} = {figures[figure]}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ module davtrng_logic_tb;
     localparam int SEARCH_LIMIT = 866;
     localparam int TRACK_LOW = 722;
     localparam int TRACK_HIGH = 1011;
+    localparam int FLOOR_LOW = 578;
+    localparam int FLOOR_HIGH = 1155;
     localparam real SUM_PER_PERIOD = 1.128 * 256;
     localparam int WINDOW_EDGES = 259;
     localparam int SETTLE_EDGES = 4;
@@ -27,12 +29,15 @@ module davtrng_logic_tb;
     logic       bit_out;
     logic       strobe;
     logic       ready;
+    logic       alarm;
+    logic [2:0] alarm_cause;
 
     davtrng_macro macro (.enable(enable), .trim(trim), .sclk(sclk), .fclk(fclk), .raw(raw));
 
-    davtrng_ctrl ctrl (
-        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(bypass),
-        .bypass_trim(bypass_trim), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim)
+    davtrng_logic dut (
+        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(bypass), .bypass_trim(bypass_trim),
+        .xor_mode(2'b00), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim), .alarm(alarm),
+        .alarm_cause(alarm_cause)
     );
 
     string cases;
@@ -74,6 +79,8 @@ module davtrng_logic_tb;
     int     wrong_bits = 0;
     int     missed_strobes = 0;
     int     ready_drops = 0;
+    int     alarms = 0;
+    int     startup_bits = 0;
 
     task automatic check(input bit condition, input string what);
         checks++;
@@ -91,15 +98,22 @@ module davtrng_logic_tb;
     // An x or z on any output bit makes the reduction x. $isunknown is not
     // used, because Icarus 13 returns 1 for it on a concatenation.
     function automatic bit outputs_unknown();
-        return (^{bit_out, strobe, ready, trim}) === 1'bx;
+        return (^{bit_out, strobe, ready, trim, alarm, alarm_cause}) === 1'bx;
     endfunction
 
     // Count unknown outputs once reset has been asserted
-    always @(bit_out, strobe, ready, trim)
+    always @(bit_out, strobe, ready, trim, alarm, alarm_cause)
         if (reset_seen && outputs_unknown()) begin
             unknown_outputs++;
-            $display("FAIL at %0t: unknown output %b %b %b %b", $realtime, bit_out, strobe, ready, trim);
+            $display("FAIL at %0t: unknown output %b %b %b %b %b %b", $realtime, bit_out, strobe, ready, trim,
+                     alarm, alarm_cause);
         end
+
+    // The model is a healthy source, so any alarm is a failure
+    always @(posedge alarm) begin
+        alarms++;
+        $display("FAIL at %0t: alarm with cause %b", $realtime, alarm_cause);
+    end
 
     // Stop a run whose slow clock has stalled
     always begin
@@ -145,17 +159,24 @@ module davtrng_logic_tb;
 
     always @(negedge ready) if (enable === 1'b1) ready_drops++;
 
+    // Count the raw bits of the start-up test
+    always @(negedge fclk) begin
+        if (dut.calibrated !== 1'b1) startup_bits = 0;
+        else if (dut.take === 1'b1) startup_bits++;
+    end
+
     // Check each decision against the reference sum and the rules
-    always @(posedge ctrl.decide) begin
+    always @(posedge dut.ctrl.decide) begin
         logic [4:0] from_code;
         logic [4:0] expected;
         bit searching;
+        bit withheld;
         int logic_sum;
 
         @(posedge fclk);
-        logic_sum = ctrl.sum;
+        logic_sum = dut.ctrl.sum;
         from_code = trim;
-        searching = !ready;
+        searching = !dut.ctrl.tracking;
         @(negedge fclk);
 
         check(reference_on && window_sum >= 0,
@@ -169,7 +190,10 @@ module davtrng_logic_tb;
             expected = expected | (probe >> 1);
             check(trim == expected,
                   $sformatf("search from %0d with sum %0d went to %0d, %0d expected", from_code, window_sum, trim, expected));
-            check(ready == (probe == 5'd1), $sformatf("ready is %0b after trial bit %0d", ready, probe));
+            withheld = (trim == 5'd31 && window_sum < FLOOR_LOW) || (trim == 5'd0 && window_sum > FLOOR_HIGH);
+            check(dut.ctrl.ready == (probe == 5'd1 && !withheld),
+                  $sformatf("calibration ready is %0b after trial bit %0d at code %0d with sum %0d",
+                            dut.ctrl.ready, probe, trim, window_sum));
             probe = probe >> 1;
             search_decisions++;
         end else begin
@@ -178,6 +202,10 @@ module davtrng_logic_tb;
             else if (window_sum < TRACK_LOW && from_code != 5'd31) expected = from_code + 5'd1;
             check(trim == expected,
                   $sformatf("tracking from %0d with sum %0d went to %0d, %0d expected", from_code, window_sum, trim, expected));
+            withheld = (from_code == 5'd0 && window_sum > TRACK_HIGH) || (from_code == 5'd31 && window_sum < TRACK_LOW);
+            check(dut.ctrl.ready == !withheld,
+                  $sformatf("calibration ready is %0b after tracking at code %0d with sum %0d",
+                            dut.ctrl.ready, from_code, window_sum));
             if (trim > from_code) steps_up++;
             if (trim < from_code) steps_down++;
         end
@@ -232,11 +260,13 @@ module davtrng_logic_tb;
         if (outputs_unknown()) unknown_outputs++;
     endtask
 
-    // Wait for ready, and for the decision check that raised it
+    // Wait for ready, which follows the last search decision and the
+    // start-up test of 1024 raw bits
     task automatic wait_ready();
         wait (ready === 1'b1);
         wait_fclk(2);
         check(search_decisions == 5, $sformatf("ready after %0d search decisions", search_decisions));
+        check(startup_bits == 1024, $sformatf("ready after %0d raw bits of the start-up test", startup_bits));
     endtask
 
     // Check the model's ratio at the settled code, and the logic's estimate
@@ -265,7 +295,7 @@ module davtrng_logic_tb;
     endtask
 
     task automatic check_strobes(input string where);
-        check(early_strobes == 0, $sformatf("%s: %0d strobes from_code ready", where, early_strobes));
+        check(early_strobes == 0, $sformatf("%s: %0d strobes before ready", where, early_strobes));
         check(wrong_bits == 0, $sformatf("%s: %0d strobes carried another edge's raw", where, wrong_bits));
         check(missed_strobes == 0, $sformatf("%s: %0d slow edges without exactly one strobe", where, missed_strobes));
         early_strobes = 0;
@@ -390,6 +420,8 @@ module davtrng_logic_tb;
         power_down();
         #(ENABLE_LOW_NS);
         if (outputs_unknown()) unknown_outputs++;
+
+        check(alarms == 0, $sformatf("%0d alarms from the model", alarms));
 
         $display("davtrng_logic_tb: checks = %0d failures = %0d unknown_outputs = %0d",
                  checks, failures, unknown_outputs);
