@@ -100,10 +100,13 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | enable | in | high runs the macro, low powers it down and resets the logic |
 | bypass | in | high skips calibration and uses bypass_trim. A change of bypass, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls and no strobe comes until ready rises again |
 | bypass_trim[4:0] | in | trim code used in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
-| bit | out | raw bit, valid from strobe until the next strobe (bit_out in the RTL, because bit is a SystemVerilog keyword) |
-| strobe | out | one FCLK cycle per new bit, never before ready |
-| ready | out | calibration finished (after the search's last trial, about 1300 slow periods after enable), or bypass settled after four slow edges |
+| xor_mode[1:0] | in | output bit is the raw bit (0) or the XOR of 2, 4 or 8 raw bits (1, 2, 3). Each bit is synchronised to FCLK, and a new value is taken once it has held for two FCLK cycles |
+| bit | out | output bit, valid from strobe until the next strobe, held at 0 while alarm is high (bit_out in the RTL, because bit is a SystemVerilog keyword) |
+| strobe | out | one FCLK cycle per new bit, never before ready and never while alarm is high |
+| ready | out | calibration finished and the start-up health test passed (1024 raw bits after the search's last trial, about 2300 slow periods after enable), or bypass settled after four slow edges; low while alarm is high |
 | trim[4:0] | out | trim code on the ring, which tracking may step by one code at a time after ready |
+| alarm | out | a health test failed; sticky until enable falls |
+| alarm_cause[2:0] | out | causes seen since enable rose: repetition count (bit 0), adaptive proportion (bit 1), noise monitor (bit 2) |
 | fclk | out | fast clock, for a consumer that samples bit and strobe |
 
 ## Operation
