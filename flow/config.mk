@@ -1,12 +1,15 @@
-# davtrng_ctrl on the stock sky130hd flow
+# davtrng_logic on the stock sky130hd flow
 
 FLOW_DESIGN_DIR := $(patsubst %/,%,$(dir $(realpath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME = davtrng_ctrl
-export DESIGN_NICKNAME = davtrng_ctrl
+export DESIGN_NAME = davtrng_logic
+export DESIGN_NICKNAME = davtrng_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DESIGN_DIR)/../rtl/davtrng_ctrl.sv
+export VERILOG_FILES = $(FLOW_DESIGN_DIR)/../rtl/davtrng_ctrl.sv \
+                       $(FLOW_DESIGN_DIR)/../rtl/davtrng_health.sv \
+                       $(FLOW_DESIGN_DIR)/../rtl/davtrng_xor.sv \
+                       $(FLOW_DESIGN_DIR)/../rtl/davtrng_logic.sv
 export SDC_FILE = $(FLOW_DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,4 +1,4 @@
-# davtrng_ctrl timing and power of the routed block at one corner
+# davtrng_logic timing and power of the routed block at one corner
 
 read_liberty $::env(TIMING_LIB)
 read_db $::env(RESULTS_DIR)/6_final.odb

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Control logic through the stock OpenROAD flow"""
+"""Logic through the stock OpenROAD flow"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -22,7 +23,7 @@ POWER_CORNER = "tt_025C_1v80"
 POWER_FCLK_NS = 29.7
 POWER_RECORD = ROOT / "flow" / "logic_power.txt"
 PLATFORM = "sky130hd"
-DESIGN = "davtrng_ctrl"
+DESIGN = "davtrng_logic"
 CORES = 2
 
 
@@ -48,19 +49,40 @@ def parse_slack(text):
     start = text.find("flow_report: slack")
     if start < 0:
         raise FlowError("the report script printed no slack section")
+    section = text[start:]
+    end = section.find("flow_report:", len("flow_report: slack"))
+    if end >= 0:
+        section = section[:end]
     found = {}
-    for line in text[start:].splitlines():
+    for line in section.splitlines():
         match = re.match(r"^worst slack (max|min) (\S+)$", line.strip())
         if match:
             if match.group(1) in found:
                 raise FlowError(f"two worst {match.group(1)} slack lines")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise FlowError(f"unparsed slack line: {line!r}") from None
+            if not math.isfinite(value):
+                raise FlowError(f"slack {match.group(2)} is not a number of ns, so no path was timed: {line!r}")
+            found[match.group(1)] = value
     for kind in ("max", "min"):
         if kind not in found:
             raise FlowError(f"no worst {kind} slack line")
+
+    # Require a reported path each way, since a worst slack alone does not show that a path was timed
+    paths = re.split(r"^(?=Startpoint: )", section, flags=re.MULTILINE)[1:]
+    if not paths:
+        raise FlowError("report_checks printed no Startpoint line, so no path was timed")
+    kinds = set()
+    for path in paths:
+        kind = re.findall(r"^Path Type: (max|min)\s*$", path, re.MULTILINE)
+        if len(kind) != 1:
+            raise FlowError(f"a path from {path.splitlines()[0]!r} has {len(kind)} Path Type lines, one expected")
+        kinds.add(kind[0])
+    for kind in ("max", "min"):
+        if kind not in kinds:
+            raise FlowError(f"report_checks printed no {kind} path, so the worst {kind} slack names no timed path")
     return found["max"], found["min"]
 
 
