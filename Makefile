@@ -28,12 +28,14 @@ layout:
 	  || { tail -20 build/layout/noise_amp.log; exit 1; }
 	@grep 'noise_amp:' build/layout/noise_amp.log
 
-# Compile the control logic for co-simulation
-cosim: build/logic/davtrng_ctrl.vvp
+# Compile the logic for co-simulation
+LOGIC_SOURCES := rtl/davtrng_ctrl.sv rtl/davtrng_health.sv rtl/davtrng_xor.sv rtl/davtrng_logic.sv
 
-build/logic/davtrng_ctrl.vvp: rtl/davtrng_ctrl.sv
+cosim: build/logic/davtrng_logic.vvp
+
+build/logic/davtrng_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s davtrng_logic -o $@ $(LOGIC_SOURCES)
 
 # Run the whole circuit at tt and print the strobed bits
 run: netlist cosim

@@ -1,4 +1,4 @@
-davtrng whole circuit in bypass with its control logic
+davtrng whole circuit in bypass with its logic
 
 .include $ROOT/spice/slow_osc.spice
 .include $ROOT/spice/fast_osc.spice
@@ -40,19 +40,24 @@ vcode2 code2 0 {vdd*b2}
 vcode1 code1 0 {vdd*b1}
 vcode0 code0 0 {vdd*b0}
 
-* Control logic in Icarus, with explicit bridge delays. Give the input
+* Decorrelator off, each raw bit goes out alone
+vxor_mode1 xor_mode1 0 0
+vxor_mode0 xor_mode0 0 0
+
+* Logic in Icarus, with explicit bridge delays. Give the input
 * bridges one threshold: a time point between two thresholds makes an
 * unknown, Icarus takes 0 to x and x to 1 as two rising FCLK edges, and at
 * ff_hot that cut a strobe to a few picoseconds.
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f)
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/davtrng_ctrl.vvp"]
-ain [fclk_buf enable sclk_buf raw_buf bypass code4 code3 code2 code1 code0]
-+ [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
-actrl [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] control
-aout [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+ [bit_logic strobe_logic ready_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic] to_analog
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/davtrng_logic.vvp"]
+ain [fclk_buf enable sclk_buf raw_buf bypass code4 code3 code2 code1 code0 xor_mode1 xor_mode0]
++ [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0 d_xor_mode1 d_xor_mode0] to_logic
+actrl [d_fclk d_enable d_sclk d_raw d_bypass d_code4 d_code3 d_code2 d_code1 d_code0 d_xor_mode1 d_xor_mode0]
++ [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_alarm d_cause2 d_cause1 d_cause0] control
+aout [d_bit d_strobe d_ready d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_alarm d_cause2 d_cause1 d_cause0]
++ [bit_logic strobe_logic ready_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic alarm_logic
++ alarm_cause2 alarm_cause1 alarm_cause0] to_analog
 
 * Logic outputs through kit buffers
 xbuf_bit bit_logic 0 0 vdd_bench vdd_bench bit sky130_fd_sc_hd__buf_2
@@ -63,6 +68,7 @@ xbuf_trim3 trim3_logic 0 0 vdd_bench vdd_bench trim3 sky130_fd_sc_hd__buf_2
 xbuf_trim2 trim2_logic 0 0 vdd_bench vdd_bench trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_logic 0 0 vdd_bench vdd_bench trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_logic 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
+xbuf_alarm alarm_logic 0 0 vdd_bench vdd_bench alarm sky130_fd_sc_hd__buf_2
 
 * Count the slow edges after ready, for the stop below
 .model count_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
@@ -105,18 +111,19 @@ adone_out [d_done] [done] to_stop
 * XSPICE devices. With a 1 ns cap the sampler flop lost its state at tt, and
 * with trtol 7 a slow edge was taken in one step and rang, which upset the
 * sampler as well. The TSPC divider's dynamic nodes fail the same way with
-* coarse steps (FCLK periods from 17 to 400 ns at ff_hot). KLU solves the
-* 2151 equations 13 to 28 % faster than the default sparse solver.
+* coarse steps (FCLK periods from 17 to 400 ns at ff_hot). KLU solved the
+* 2151 equations of an earlier deck 13 to 28 % faster than the default
+* sparse solver, and the deck now has 2635.
 .options klu
 .tran 0.5n {tstop} 0 0.5n
-.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done) v(fclk)
+.save v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(done) v(fclk) v(alarm)
 
 .control
 set num_threads=1
 
 stop when v(done) > 0.5
 run
-write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(fclk)
+write top.raw v(sclk) v(raw) v(strobe) v(bit) v(ready) v(xdut.xslow.hold) i(vdut) v(fclk) v(alarm)
 echo "top run done"
 .endc
 .end

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -17,6 +19,17 @@ def supply_current(analog, fclk, vdd, record):
     """Analog and logic supply current in A, the logic's from the flow's record at this FCLK."""
     logic = record.current(fclk, vdd)
     return analog + logic, logic
+
+
+def alarm_rises(time, alarm, slow, level):
+    """Rises of alarm after the first slow edge, plus one if it is high at that edge."""
+    if not slow.size:
+        raise wave.WaveformError("no slow edge to count alarms from")
+    time = np.real(time)
+    alarm = np.real(alarm)
+    rises = wave.edges(time, alarm, level, rising=True)
+    high = np.interp(slow[0], time, alarm) >= level
+    return int((rises > slow[0]).sum()) + int(high)
 
 
 def main():
@@ -55,6 +68,10 @@ def main():
     print(f"idd_analog_ma = {analog * 1e3:.5f}")
     print(f"idd_logic_ma = {logic * 1e3:.5f}")
     print(f"idd_ma = {idd * 1e3:.5f}")
+
+    # Count alarms from the first slow edge on, once the logic has left its
+    # reset. An alarm already high there counts as one.
+    print(f"alarm_rises = {alarm_rises(time, plot['v(alarm)'], slow, level)}")
 
     # The run at code 31 serves the supply figure alone and stops one period
     # after the hold release, before ready. That leaves one slow edge for the

@@ -217,8 +217,8 @@ def main():
     except (KeyError, ValueError) as error:
         raise BenchError(f"signoff environment is incomplete ({error})") from None
     work.mkdir(parents=True, exist_ok=True)
-    if not (ROOT / "build" / "logic" / "davtrng_ctrl.vvp").is_file():
-        raise BenchError("build/logic/davtrng_ctrl.vvp is missing, run make cosim")
+    if not (ROOT / "build" / "logic" / "davtrng_logic.vvp").is_file():
+        raise BenchError("build/logic/davtrng_logic.vvp is missing, run make cosim")
     windows = schedule()
     codes = [code for code, _, _ in windows]
     for path in [work / "top.raw"] + [fast_raw(work, code) for code in codes]:

@@ -18,6 +18,7 @@ def load(name):
 jitter = load("jitter")
 jitter_pwl = load("jitter_pwl")
 model = load("model")
+trim_order = load("trim_order")
 
 # Block inputs that only a kit cell or the bias cell may drive
 BLOCK_INPUTS = {"enable", "bias_enable", "hold", "dn", "ib_ring", "ib_amp", "ib_pump", "ib_comp",
@@ -89,3 +90,52 @@ def test_sclk_drives_the_sampler_and_the_logic_flop(tmp_path):
         print(f"checking the {name} deck")
         flops = [words for words in instances(deck, "sky130_fd_sc_hd__dfxtp_1") if words[1] == "sclk"]
         assert len(flops) == 2, name
+
+
+# Whole-circuit decks around the logic
+
+def top_decks(tmp_path):
+    return {
+        "top": (ROOT / "benches" / "top.sp").read_text(),
+        "trim_order top": trim_order.top_deck(tmp_path, "h.spice", "n.spice"),
+    }
+
+
+def logic_inputs(deck):
+    """Analog nodes of the one adc_bridge group that feeds the logic."""
+    found = [words for words in elements(deck) if words[0] == "ain"]
+    assert len(found) == 1, f"{len(found)} ain lines"
+    text = " ".join(found[0])
+    return text[text.index("[") + 1:text.index("]")].split()
+
+
+def drivers(deck, node):
+    """Bench sources and kit buffers whose output is node."""
+    found = [words[0] for words in elements(deck) if words[0].startswith("v") and words[1] == node]
+    found += [words[0] for words in instances(deck, "sky130_fd_sc_hd__buf_2") if words[6] == node]
+    return found
+
+
+def test_no_ideal_part_drives_a_block_input_of_the_top_decks(tmp_path):
+    for name, deck in top_decks(tmp_path).items():
+        print(f"checking the {name} deck")
+        assert ideal_parts_on_inputs(deck) == [], name
+
+
+def test_every_logic_input_has_one_driver(tmp_path):
+    for name, deck in top_decks(tmp_path).items():
+        inputs = logic_inputs(deck)
+        print(f"{name} deck, logic inputs {inputs}")
+        assert len(inputs) == 12, name
+        for node in inputs:
+            assert len(drivers(deck, node)) == 1, f"{name}: {node} has drivers {drivers(deck, node)}"
+
+
+def test_xor_mode_is_tied_low(tmp_path):
+    for name, deck in top_decks(tmp_path).items():
+        for bit in (1, 0):
+            node = f"xor_mode{bit}"
+            assert node in logic_inputs(deck), name
+            sources = [words for words in elements(deck) if words[0].startswith("v") and words[1] == node]
+            print(f"{name} deck: {' '.join(sources[0]) if sources else 'no source'}")
+            assert [words[2:] for words in sources] == [["0", "0"]], name

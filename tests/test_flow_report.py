@@ -49,6 +49,7 @@ def test_garbled_slack_fails():
 # Slack that names no timed path
 
 def test_report_without_constraints_fails():
+    # report.tcl run on the routed block without read_sdc, so no clock exists
     text = (CASES / "flow_report_no_sdc.txt").read_text()
     assert "worst slack max INF" in text and "Startpoint:" not in text
     with pytest.raises(flow.FlowError, match="not a number"):
@@ -68,6 +69,7 @@ def test_non_finite_slack_fails(kind, value):
 
 
 def test_report_without_startpoint_fails():
+    # The ss_n40C_1v60 report with its four paths cut out
     text = (CASES / "flow_report_no_startpoint.txt").read_text()
     assert "worst slack max 0.7512" in text and "Startpoint:" not in text
     with pytest.raises(flow.FlowError, match="no Startpoint"):
@@ -89,8 +91,8 @@ def test_path_without_type_fails():
 
 
 def test_startpoint_after_slack_section_is_not_counted():
-    text = (CASES / "flow_report_no_startpoint.txt").read_text()
-    text += "\n".join(CASE.split("worst slack min 0.7731\n")[1].split("flow_report: cells")[:1])
+    paths = CASE.split("worst slack min 0.7731\n")[1].split("flow_report: cells")[0]
+    text = (CASES / "flow_report_no_startpoint.txt").read_text() + paths
     assert text.count("Startpoint:") == 4
     with pytest.raises(flow.FlowError, match="no Startpoint"):
         flow.parse_slack(text)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim_order  # noqa: E402
 from meas.wave import WaveformError  # noqa: E402
 
-RTL = ROOT / "rtl" / "davtrng_ctrl.sv"
+RTL = ROOT / "rtl" / "davtrng_logic.sv"
 TOP = ROOT / "benches" / "top.sp"
 MACRO = ROOT / "spice" / "davtrng.spice"
 FAST_OSC = ROOT / "spice" / "fast_osc.spice"
@@ -307,21 +307,50 @@ def instance_pin(lines, cell, node, ports):
     return ports[one([index for index, name in enumerate(nodes) if name == node], f"{node} on the {cell} instance")]
 
 
+class Cosim:
+    """The d_cosim element of the top bench with the bridges and kit buffers around it."""
+
+    def __init__(self, rtl, top):
+        ports = module_ports(rtl, "davtrng_logic")
+        self.inputs, self.outputs = cosim_elements(ports, "input"), cosim_elements(ports, "output")
+        self.bench = spice_lines(top)
+        self.into_logic, self.out_of_logic = one(
+            [groups(line) for line in self.bench if line.split()[0].lower() == "actrl"], "actrl")
+        if len(self.into_logic) != len(self.inputs) or len(self.out_of_logic) != len(self.outputs):
+            raise WiringError(f"actrl carries {len(self.into_logic)} and {len(self.out_of_logic)} bits for "
+                              f"{len(self.inputs)} inputs and {len(self.outputs)} outputs")
+        self.bridges = [groups(line) for line in self.bench
+                        if line.lower().startswith("a") and line.split()[0].lower() != "actrl"
+                        and len(groups(line)) == 2]
+        self.buffers = [line.split() for line in self.bench
+                        if line.lower().startswith("x") and line.split()[-1] == "sky130_fd_sc_hd__buf_2"]
+
+    def output_node(self, port):
+        """The analog node that an output of the logic reaches through its dac_bridge."""
+        node = self.out_of_logic[self.outputs.index(port)]
+        source, target = one([(ins, outs) for ins, outs in self.bridges if node in ins], f"bridge from {node}")
+        return target[source.index(node)]
+
+    def buffered(self, node):
+        """The output of the one kit buffer that node drives."""
+        return one([buffer[6] for buffer in self.buffers if buffer[1] == node], f"buffer from {node}")
+
+    def input_source(self, port):
+        """Value of the bench source behind an input of the logic and its adc_bridge."""
+        node = self.into_logic[self.inputs.index(port)]
+        source, target = one([(ins, outs) for ins, outs in self.bridges if node in outs], f"bridge to {node}")
+        node = source[target.index(node)]
+        driver = one([line.split() for line in self.bench if line.lower().startswith("v") and line.split()[1] == node],
+                     f"source of {node}")
+        return " ".join(driver[3:])
+
+
 def trace_trim(rtl, top, macro, fast_osc):
     """Follow each trim bit of the logic to the pins of the macro and of the fast oscillator.
 
     Returns {bit: (macro pin, fast_osc pin, bypass_trim source)}.
     """
-    ports = module_ports(rtl, "davtrng_ctrl")
-    inputs, outputs = cosim_elements(ports, "input"), cosim_elements(ports, "output")
-    bench = spice_lines(top)
-    into_logic, out_of_logic = one([groups(line) for line in bench if line.split()[0].lower() == "actrl"], "actrl")
-    if len(into_logic) != len(inputs) or len(out_of_logic) != len(outputs):
-        raise WiringError(f"actrl carries {len(into_logic)} and {len(out_of_logic)} bits for "
-                          f"{len(inputs)} inputs and {len(outputs)} outputs")
-    bridges = [(line, groups(line)) for line in bench if line.lower().startswith("a") and len(groups(line)) == 2]
-    buffers = [line.split() for line in bench
-               if line.lower().startswith("x") and line.split()[-1] == "sky130_fd_sc_hd__buf_2"]
+    cosim = Cosim(rtl, top)
     macro_lines = spice_lines(macro)
     macro_ports = subckt_ports(macro_lines, "davtrng")
     fast_ports = subckt_ports(spice_lines(fast_osc), "fast_osc")
@@ -329,25 +358,34 @@ def trace_trim(rtl, top, macro, fast_osc):
     traced = {}
     for bit in range(5):
         # Output bit through its dac_bridge and kit buffer to a macro pin
-        node = out_of_logic[outputs.index(f"trim[{bit}]")]
-        source, target = one([(ins, outs) for line, (ins, outs) in bridges if node in ins and line.split()[0] != "actrl"],
-                             f"bridge from {node}")
-        node = target[source.index(node)]
-        node = one([buffer[6] for buffer in buffers if buffer[1] == node], f"buffer from {node}")
-        pin = instance_pin(bench, "davtrng", node, macro_ports)
+        node = cosim.buffered(cosim.output_node(f"trim[{bit}]"))
+        pin = instance_pin(cosim.bench, "davtrng", node, macro_ports)
 
         # Macro pin to the fast oscillator's pin
         fast_pin = instance_pin(macro_lines, "fast_osc", pin, fast_ports)
 
         # bypass_trim bit back to the bench source that drives it
-        node = into_logic[inputs.index(f"bypass_trim[{bit}]")]
-        source, target = one([(ins, outs) for line, (ins, outs) in bridges if node in outs and line.split()[0] != "actrl"],
-                             f"bridge to {node}")
-        node = source[target.index(node)]
-        driver = one([line.split() for line in bench if line.lower().startswith("v") and line.split()[1] == node],
-                     f"source of {node}")
-        traced[bit] = (pin, fast_pin, " ".join(driver[3:]))
+        traced[bit] = (pin, fast_pin, cosim.input_source(f"bypass_trim[{bit}]"))
     return traced
+
+
+def check_health_pins(rtl, top):
+    """xor_mode tied low, alarm buffered onto the bench node alarm, each alarm_cause bit on its own node."""
+    cosim = Cosim(rtl, top)
+    for bit in (1, 0):
+        source = cosim.input_source(f"xor_mode[{bit}]")
+        print(f"xor_mode[{bit}] is {source}")
+        if source != "0":
+            raise WiringError(f"xor_mode[{bit}] is driven with {source}")
+    node = cosim.buffered(cosim.output_node("alarm"))
+    print(f"alarm reaches {node}")
+    if node != "alarm":
+        raise WiringError(f"alarm of the logic reaches {node}")
+    for bit in (2, 1, 0):
+        node = cosim.output_node(f"alarm_cause[{bit}]")
+        print(f"alarm_cause[{bit}] reaches {node}")
+        if node != f"alarm_cause{bit}":
+            raise WiringError(f"alarm_cause[{bit}] of the logic reaches {node}")
 
 
 def check_trim(rtl, top, macro, fast_osc):
@@ -369,10 +407,11 @@ def edit(text, old, new):
 
 
 def test_cosim_elements_follow_port_order():
-    ports = module_ports(RTL.read_text(), "davtrng_ctrl")
+    ports = module_ports(RTL.read_text(), "davtrng_logic")
     assert cosim_elements(ports, "input") == ["fclk", "enable", "sclk", "raw", "bypass"] + [
-        f"bypass_trim[{bit}]" for bit in (4, 3, 2, 1, 0)]
-    assert cosim_elements(ports, "output") == ["bit_out", "strobe", "ready"] + [f"trim[{bit}]" for bit in (4, 3, 2, 1, 0)]
+        f"bypass_trim[{bit}]" for bit in (4, 3, 2, 1, 0)] + ["xor_mode[1]", "xor_mode[0]"]
+    assert cosim_elements(ports, "output") == ["bit_out", "strobe", "ready"] + [
+        f"trim[{bit}]" for bit in (4, 3, 2, 1, 0)] + ["alarm"] + [f"alarm_cause[{bit}]" for bit in (2, 1, 0)]
     assert cosim_elements([("output", "word", 0, 2)], "output") == ["word[0]", "word[1]", "word[2]"]
 
 
@@ -383,8 +422,8 @@ def test_trim_wiring_matches_logic_and_macro():
 def test_trim_wiring_fails_on_swapped_cosim_outputs():
     rtl, top, macro, fast_osc = texts()
     with pytest.raises(WiringError):
-        check_trim(rtl, edit(top, "d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] control",
-                             "d_trim3 d_trim4 d_trim2 d_trim1 d_trim0] control"), macro, fast_osc)
+        check_trim(rtl, edit(top, "+ [d_bit d_strobe d_ready d_trim4 d_trim3 ",
+                             "+ [d_bit d_strobe d_ready d_trim3 d_trim4 "), macro, fast_osc)
 
 
 def test_trim_wiring_fails_on_swapped_macro_pins():
@@ -409,9 +448,9 @@ def test_trim_wiring_fails_on_swapped_buffers():
 def test_trim_wiring_fails_on_swapped_rtl_ports():
     rtl, top, macro, fast_osc = texts()
     with pytest.raises(WiringError):
-        check_trim(edit(rtl, "output logic [4:0] trim\n", "output logic [0:4] trim\n"), top, macro, fast_osc)
-    moved = edit(rtl, "    output logic       ready,\n    output logic [4:0] trim\n",
-                 "    output logic [4:0] trim,\n    output logic       ready\n")
+        check_trim(edit(rtl, "output logic [4:0] trim,\n", "output logic [0:4] trim,\n"), top, macro, fast_osc)
+    moved = edit(rtl, "    output logic       ready,\n    output logic [4:0] trim,\n",
+                 "    output logic [4:0] trim,\n    output logic       ready,\n")
     with pytest.raises(WiringError):
         check_trim(moved, top, macro, fast_osc)
 
@@ -426,11 +465,53 @@ def test_trim_wiring_fails_on_swapped_fast_osc_pins():
 def test_trim_wiring_fails_on_swapped_bypass_trim():
     rtl, top, macro, fast_osc = texts()
     with pytest.raises(WiringError):
-        check_trim(rtl, edit(top, "d_code1 d_code0] to_logic", "d_code0 d_code1] to_logic"), macro, fast_osc)
+        check_trim(rtl, edit(top, "d_code1 d_code0 d_xor_mode1 d_xor_mode0] to_logic",
+                                  "d_code0 d_code1 d_xor_mode1 d_xor_mode0] to_logic"), macro, fast_osc)
 
 
 def test_wiring_parser_rejects_garbled_header():
     with pytest.raises(WiringError):
-        module_ports("module davtrng_ctrl (input logic [4:0 trim);", "davtrng_ctrl")
+        module_ports("module davtrng_logic (input logic [4:0 trim);", "davtrng_logic")
     with pytest.raises(WiringError):
-        module_ports("module other (input a);", "davtrng_ctrl")
+        module_ports("module other (input a);", "davtrng_logic")
+
+
+# Health and decorrelator pins of the logic
+
+def test_health_pins_match_logic():
+    check_health_pins(RTL.read_text(), TOP.read_text())
+
+
+def test_health_pins_fail_on_swapped_cause_bits():
+    rtl, top, _, _ = texts()
+    with pytest.raises(WiringError):
+        check_health_pins(rtl, edit(top, "d_alarm d_cause2 d_cause1 d_cause0] control",
+                                    "d_alarm d_cause1 d_cause2 d_cause0] control"))
+    with pytest.raises(WiringError):
+        check_health_pins(rtl, edit(top, "d_alarm d_cause2 d_cause1 d_cause0] control",
+                                    "d_cause2 d_alarm d_cause1 d_cause0] control"))
+
+
+def test_health_pins_fail_on_xor_mode_high():
+    rtl, top, _, _ = texts()
+    with pytest.raises(WiringError):
+        check_health_pins(rtl, edit(top, "vxor_mode0 xor_mode0 0 0", "vxor_mode0 xor_mode0 0 {vdd}"))
+
+
+def test_health_pins_fail_on_unbuffered_alarm():
+    rtl, top, _, _ = texts()
+    with pytest.raises(WiringError):
+        check_health_pins(rtl, edit(top, "xbuf_alarm alarm_logic 0 0 vdd_bench vdd_bench alarm ",
+                                    "xbuf_alarm alarm_logic 0 0 vdd_bench vdd_bench alarm_out "))
+
+
+def test_trim_order_deck_keeps_health_pins(tmp_path):
+    check_health_pins(RTL.read_text(), trim_order.top_deck(tmp_path, "header.spice", "cells.spice"))
+
+
+def test_cosim_fails_on_missing_ports():
+    rtl, top, macro, fast_osc = texts()
+    with pytest.raises(WiringError, match="actrl carries"):
+        check_trim(rtl, edit(top, " d_xor_mode1 d_xor_mode0]\n+ [d_bit", "]\n+ [d_bit"), macro, fast_osc)
+    with pytest.raises(WiringError, match="actrl carries"):
+        check_trim(edit(rtl, "    output logic       alarm,\n", ""), top, macro, fast_osc)
