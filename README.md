@@ -15,11 +15,13 @@ davtrng is a thermal-noise true random number source for the crypto coprocessor 
  trim[4:0] ─▶ current-starved 5-stage ring ─▶ TSPC ÷2 ─▶ FCLK ──▶ D  sampler flop ─▶ raw
                                                           │        (clocked by SCLK)
                                                           ▼
-                                    davtrng_ctrl (SystemVerilog, FCLK domain)
-                                    bypass or calibration, ready, bit, strobe, trim
+                                    davtrng_logic (SystemVerilog, FCLK domain)
+                                    davtrng_ctrl: bypass or calibration, trim
+                                    davtrng_health: RCT, APT, noise monitor, alarm
+                                    davtrng_xor: XOR of 1, 2, 4 or 8 raw bits, bit, strobe
 ```
 
-The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng), and the noise amplifier core is drawn in Magic Tcl in `layout/`. The control logic is `rtl/davtrng_ctrl.sv`, taken through the stock OpenROAD flow by `flow/`, and `model/` holds the real-number model of the analog macro that proves the calibration at every corner. The datasheet for integration is `doc/datasheet.md`.
+The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, chargepump, comparator, ring, tspc_div2), the levels above them are hand-written SPICE in `spice/` (slow_osc, fast_osc, davtrng), and the noise amplifier core is drawn in Magic Tcl in `layout/`. The logic in `rtl/` is davtrng_logic, which wires the calibration (davtrng_ctrl), the online health tests (davtrng_health) and the XOR decorrelator (davtrng_xor), and is taken through the stock OpenROAD flow by `flow/`, and `model/` holds the real-number model of the analog macro that proves the calibration at every corner. The datasheet for integration is `doc/datasheet.md`.
 
 ## Results
 
@@ -120,6 +122,10 @@ The jitter figure is the specification's .noise estimate: the thermal noise on C
 With bypass low the logic calibrates the ring against the counted jitter. It runs a binary search from the MSB, starting at code 16. For each trial code it discards two slow periods, counts FCLK cycles in each of the next 257 slow periods, and sums the magnitudes of the 256 differences between successive counts. For independent Gaussian periods that sum is 1.128 times 256 times the period sigma in fast periods, so the trial bit is kept when the sum is at most 866 (three fast periods). A higher code runs the ring faster and raises the sum. The period counter is 12 bits and the sum 16 bits, both saturating. Ready rises after the LSB's trial, 1297 slow periods after enable (about 6.5 ms at tt).
 
 After ready the estimate keeps running over each following 256 differences, and trim steps by one code whenever the sum leaves 722 to 1011 (2.5 and 3.5 fast periods, rounded to the nearest cycle), with two periods discarded after each step. Strobes go on while trim steps. This keeps the ratio inside 2 to 4 when a die calibrated at one temperature and supply moves to the other end of the range, because the counted jitter and the starved ring move by different amounts. The difference of successive counts is formed without a subtractor (a second counter loaded with the last count counts down through the next period), and each magnitude is added four bits a cycle so that no carry runs further than four bits in the 8 ns cycle.
+
+Every raw bit after calibration passes the online health tests of NIST SP 800-90B (section 4.4), set for a min-entropy of 0.8 per raw bit and a false-alarm probability of 2^-40 per test: a repetition count with a cutoff of 51, and an adaptive proportion test over windows of 1024 bits that alarms at 699 or more ones or 325 or fewer, so that a source biased either way is caught in its first window. A noise monitor alarms when a tracking window sums below 433 (1.5 fast periods, while a healthy die sums 722 to 1011), which catches a collapsed noise source whose bits still look balanced, and when the period counter saturates, which catches a slow clock that stops or never starts. The first 1024 bits after calibration are the start-up test and are not sent out. An alarm is sticky until enable falls and holds ready and strobe low and bit at 0. Calibration also withholds ready when the search ends at code 31 with a sum below 578 or at code 0 with a sum above 1155, and tracking drops it while a step past an end code is wanted. In bypass the window test is off, and ready rises after four slow edges without the start-up test.
+
+The bits that pass go to the XOR decorrelator, which sends out each raw bit (xor_mode 0) or the XOR of 2, 4 or 8 of them. xor_mode is synchronised bit by bit and taken only once the word has held for two FCLK cycles, and a change restarts the fold, so every output bit is the XOR of fresh raw bits in one mode.
 
 ## Recorded runs
 

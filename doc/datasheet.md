@@ -2,7 +2,7 @@
 
 davtrng is a true random number source for SKY130 (sky130A, 1.8 V devices) that draws its entropy from the thermal noise of resistors. A relaxation oscillator of about 200 kHz (SCLK) has its period jittered by the amplified noise of a res_high_po divider, and each rising SCLK edge samples a trimmed ring oscillator (FCLK). The sampled level is one raw bit. At start-up the control logic measures the jitter in FCLK cycles and trims the ring until the counted jitter is three FCLK periods, and after that it keeps the ratio between 2.5 and 3.5 periods while temperature and supply move.
 
-The raw bits are not post-processed. You should pass them through your own conditioning (the XOR decorrelator and the online health tests are not built yet, see Open items).
+Every raw bit after calibration passes the online health tests of NIST SP 800-90B, and the bits that pass leave through an XOR decorrelator that sends out each raw bit or the XOR of 2, 4 or 8. A failed test raises a sticky alarm that stops the output until enable falls. The output is not conditioned further, so you should pass it through the conditioning of your own entropy source design.
 
 Every figure below names its source and the run that made it:
 
@@ -28,8 +28,9 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
  trim[4:0] ─▶ current-starved 5-stage ring ─▶ TSPC ÷2 ─▶ FCLK ──▶ D  sampler flop ─▶ raw
                                                           │        (clocked by SCLK)
                                                           ▼
-                                    davtrng_ctrl (FCLK domain)
-                                    bypass or calibration, ready, bit, strobe, trim
+                                    davtrng_logic (FCLK domain)
+                                    calibration, health tests, XOR decorrelator
+                                    ready, bit, strobe, trim, alarm
 ```
 
 ## Pins
@@ -43,10 +44,13 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | enable | digital | in | 0 to vdd | high runs the macro; low powers the analog blocks down, clamps Cint to vss and resets the logic asynchronously |
 | bypass | digital | in | 0 to vdd | high skips calibration and drives bypass_trim onto the ring. A change, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls, and no strobe comes until it rises again |
 | bypass_trim[4:0] | digital | in | 0 to vdd | trim code in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
-| bit | digital | out | 0 to vdd | raw bit, valid from strobe until the next strobe (bit_out in the RTL) |
-| strobe | digital | out | 0 to vdd | high for one FCLK cycle for each new bit, never before ready |
-| ready | digital | out | 0 to vdd | calibration finished, or bypass settled after four SCLK edges |
+| xor_mode[1:0] | digital | in | 0 to vdd | output bit is the raw bit (0) or the XOR of 2, 4 or 8 raw bits (1, 2, 3). Each bit is synchronised to FCLK, and a new value is taken once it has held for two FCLK cycles |
+| bit | digital | out | 0 to vdd | output bit, valid from strobe until the next strobe, 0 while alarm is high (bit_out in the RTL) |
+| strobe | digital | out | 0 to vdd | high for one FCLK cycle for each new bit, never before ready and never while alarm is high |
+| ready | digital | out | 0 to vdd | calibration finished and the start-up health test passed, or bypass settled after four SCLK edges; low while alarm is high |
 | trim[4:0] | digital | out | 0 to vdd | trim code on the ring; tracking may step it by one code at a time after ready |
+| alarm | digital | out | 0 to vdd | a health test failed; sticky until enable falls |
+| alarm_cause[2:0] | digital | out | 0 to vdd | causes seen since enable rose: repetition count (bit 0), adaptive proportion (bit 1), noise monitor (bit 2) |
 | fclk | digital | out | 0 to vdd | fast clock; sample bit and strobe on its rising edge |
 
 ## Operating conditions
@@ -129,6 +133,36 @@ The search ends with the ring at the highest code whose window sum stays at or b
 | ff_cold | 8 | 8 | 6 | 15.26 | 192.5 | 2.938 | 5.70 |
 
 Note that the model draws its period noise from the counted period sigma of the .noise spectrum. A seeded-noise transient of the transistor slow oscillator on the extracted core counts 1.1 % more at tt and 1.7 % more at ff_cold (README, recorded runs), because the ramp current varies along each ramp, so the ratio on silicon is expected that much above the model's.
+
+## Health tests and decorrelator
+
+The raw bits pass the online health tests of NIST SP 800-90B (section 4.4) before they reach the XOR decorrelator, and the macro's bit, strobe and ready come from the decorrelator, gated by the health state. The tests assume a min-entropy of 0.8 per raw bit and a false-alarm probability of 2^-40 per test.
+
+| Test | Runs | Alarm when | alarm_cause bit |
+|---|---|---|---|
+| Repetition count (RCT) | on every raw bit after calibration, and in bypass | a run of identical raw bits reaches 51 | 0 |
+| Adaptive proportion (APT) | on consecutive windows of 1024 raw bits after calibration, and in bypass | a window holds 699 or more ones, or 325 or fewer | 1 |
+| Noise monitor, window test | on every tracking window after calibration, never in bypass | the window sum falls below 433 (1.5 fast periods) | 2 |
+| Noise monitor, saturation | from enable, in every mode | the 12-bit period counter reaches 4095, because SCLK has stopped or never started | 2 |
+
+After the last calibration step the first 1024 raw bits form the start-up test. They are not sent out, and ready rises only when they raise no alarm. A healthy die sums 722 to 1011 in each window, because tracking holds the counted jitter between 2.5 and 3.5 fast periods, so a sum below 433 means that the noise itself has collapsed even when the bits still look balanced.
+
+Every alarm is sticky until enable falls. While alarm is high, ready and strobe stay low and bit is held at 0, and alarm_cause keeps every cause that was seen. The raw bit that raises an alarm is never sent out.
+
+In bypass, which is a test mode, ready rises after four SCLK edges without the start-up test, and the window test is off, because an untrimmed code can sit at a counted ratio near 1.5 (ss_hot, code 0), where a healthy window sums to about 460. Bits delivered in bypass are therefore covered by the RCT, the APT and the saturation check only.
+
+Calibration also guards the ends of the trim range. When the search ends at code 31 with a window sum below 578 (two fast periods), or at code 0 with a sum above 1155 (four), ready is withheld. In tracking, a window that wants a step past code 0 or 31 drops ready until a later window does not, and the start-up test then runs again.
+
+xor_mode selects how many raw bits make one output bit.
+
+| xor_mode | Output bit | Output rate |
+|---|---|---|
+| 0 | the raw bit | one bit per SCLK period |
+| 1 | XOR of 2 raw bits | one bit per 2 SCLK periods |
+| 2 | XOR of 4 raw bits | one bit per 4 SCLK periods |
+| 3 | XOR of 8 raw bits | one bit per 8 SCLK periods |
+
+Each bit of xor_mode passes a two-flop synchroniser, and a new value is taken only when the synchronised word has held for two successive FCLK cycles, so the word seen while its two bits resolve a cycle apart is never used. A change restarts the fold, and the next output bit is the XOR of fresh raw bits in the new mode. It restarts neither calibration nor the health tests. For raw bits with a bias e and no correlation, the XOR of n bits has a bias of 2^(n-1) e^n.
 
 ## Area and power
 
