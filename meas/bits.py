@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import special
 
 from .wave import WaveformError, edges
 
@@ -125,18 +126,21 @@ class BitRecordError(ValueError):
     """A bit record that is truncated or garbled."""
 
 
-RECORD_HEADER = "# davtrng raw bits "
+RECORD_KINDS = ("raw", "output")
 RECORD_END = "# end"
 RECORD_LINE = 64
 
 
-def read_bit_record(path):
-    """Bits of a record file: a count line, 64 bits a line, an end line."""
+def read_bit_record(path, kind="raw"):
+    """Bits of a record file of raw or output bits: a count line, 64 bits a line, an end line."""
+    if kind not in RECORD_KINDS:
+        raise ValueError(f"no record of {kind} bits")
+    header = f"# davtrng {kind} bits "
     lines = open(path, encoding="ascii", errors="replace").read().splitlines()
-    if not lines or not lines[0].startswith(RECORD_HEADER):
-        raise BitRecordError(f"{path}: no '{RECORD_HEADER.strip()} N' line at the top")
+    if not lines or not lines[0].startswith(header):
+        raise BitRecordError(f"{path}: no '{header.strip()} N' line at the top")
     try:
-        count = int(lines[0][len(RECORD_HEADER):])
+        count = int(lines[0][len(header):])
     except ValueError:
         raise BitRecordError(f"{path}: garbled count line '{lines[0]}'") from None
     if count <= 0:
@@ -173,3 +177,115 @@ def lag1(values):
     if power == 0:
         raise ValueError("the bits never change, so their autocorrelation is undefined")
     return float(np.dot(centred[:-1], centred[1:]) / power)
+
+
+# Min-entropy estimates of NIST SP 800-90B, section 6.3
+
+def _symbols(values):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("two samples at least are needed")
+    return values
+
+
+def _binary(values):
+    values = _symbols(values)
+    if not np.isin(values, (0, 1)).all():
+        raise ValueError("the bits hold values other than 0 and 1")
+    return values.astype(np.int64)
+
+
+def mcv_entropy(values):
+    """Most common value estimate (section 6.3.1), in bits per sample."""
+    values = _symbols(values)
+    _, counts = np.unique(values, return_counts=True)
+    size = values.size
+    share = counts.max() / size
+    upper = min(1.0, share + 2.576 * np.sqrt(share * (1 - share) / (size - 1)))
+    return float(-np.log2(upper))
+
+
+MARKOV_LENGTH = 128
+
+
+def markov_chain(values):
+    """Initial and transition probabilities of a bit sequence (section 6.3.3, steps 1 and 2)."""
+    values = _binary(values)
+    initial_zero = float(np.mean(values == 0))
+    pairs = np.bincount(2 * values[:-1] + values[1:], minlength=4).reshape(2, 2)
+    leaving = pairs.sum(axis=1)
+    if (leaving == 0).any():
+        raise ValueError("the bits never leave one of the values, so a transition probability is undefined")
+    return np.array([initial_zero, 1 - initial_zero]), pairs / leaving[:, None]
+
+
+def markov_sequence_log2(initial, transition, length=MARKOV_LENGTH):
+    """log2 of the probability of the most likely bit sequence of the given length (section 6.3.3, step 3)."""
+    with np.errstate(divide="ignore"):
+        start = np.log2(np.asarray(initial, dtype=float))
+        step = np.log2(np.asarray(transition, dtype=float))
+    half = length // 2
+    candidates = (
+        start[0] + (length - 1) * step[0, 0],
+        start[0] + half * step[0, 1] + (length - 1 - half) * step[1, 0],
+        start[0] + step[0, 1] + (length - 2) * step[1, 1],
+        start[1] + step[1, 0] + (length - 2) * step[0, 0],
+        start[1] + half * step[1, 0] + (length - 1 - half) * step[0, 1],
+        start[1] + (length - 1) * step[1, 1],
+    )
+    return float(max(candidates))
+
+
+def markov_entropy(values):
+    """Markov estimate for bits (section 6.3.3), in bits per bit, over 128-bit sequences."""
+    initial, transition = markov_chain(values)
+    return min(-markov_sequence_log2(initial, transition) / MARKOV_LENGTH, 1.0)
+
+
+# Statistical tests of NIST SP 800-22, as p-values
+
+def block_frequency_p(values, block=128):
+    """Frequency test within a block (section 2.2), leftover bits dropped."""
+    values = _binary(values)
+    blocks = values.size // block
+    if blocks == 0:
+        raise ValueError(f"{values.size} bits fill no block of {block}")
+    shares = values[:blocks * block].reshape(blocks, block).mean(axis=1)
+    chi_square = 4 * block * np.sum((shares - 0.5) ** 2)
+    return float(special.gammaincc(blocks / 2, chi_square / 2))
+
+
+def runs_p(values):
+    """Runs test (section 2.3). A sequence that fails the frequency prerequisite scores 0."""
+    values = _binary(values)
+    size = values.size
+    share = values.mean()
+    if abs(share - 0.5) >= 2 / np.sqrt(size):
+        return 0.0
+    runs = 1 + np.count_nonzero(values[1:] != values[:-1])
+    spread = share * (1 - share)
+    return float(special.erfc(abs(runs - 2 * size * spread) / (2 * np.sqrt(2 * size) * spread)))
+
+
+def _psi_square(values, length):
+    if length <= 0:
+        return 0.0
+    size = values.size
+    wrapped = np.concatenate((values, values[:length - 1]))
+    patterns = np.zeros(size, dtype=np.int64)
+    for offset in range(length):
+        patterns = (patterns << 1) | wrapped[offset:offset + size]
+    counts = np.bincount(patterns, minlength=2 ** length).astype(float)
+    return float(2 ** length / size * np.dot(counts, counts) - size)
+
+
+def serial_p(values, length):
+    """Serial test (section 2.11) with overlapping patterns of the given length: both p-values."""
+    values = _binary(values)
+    if length < 2 or length > values.size:
+        raise ValueError(f"pattern length {length} does not suit {values.size} bits")
+    psi = [_psi_square(values, length - shift) for shift in range(3)]
+    first = psi[0] - psi[1]
+    second = psi[0] - 2 * psi[1] + psi[2]
+    return (float(special.gammaincc(2 ** (length - 2), first / 2)),
+            float(special.gammaincc(2 ** (length - 3), second / 2)))

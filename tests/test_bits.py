@@ -284,3 +284,189 @@ def test_missing_fclk_fails():
         bits.score_raw(time, sclk, fclk[:100], raw, level=0.9)
     with pytest.raises(wave.WaveformError):
         bits.score_raw(time, sclk, np.array([]), raw, level=0.9)
+
+
+
+# Min-entropy estimates and SP 800-22 p-values
+
+def pi_bits(count):
+    """The first count bits of pi in binary, from Machin's formula in integer arithmetic."""
+    guard = 32
+    scale = 1 << (count + guard)
+
+    def arctan_inverse(x):
+        total, term, k, sign = 0, scale // x, 1, 1
+        while term:
+            total += sign * (term // k)
+            term //= x * x
+            k += 2
+            sign = -sign
+        return total
+
+    pi = 16 * arctan_inverse(5) - 4 * arctan_inverse(239)
+    return np.array([int(c) for c in bin(pi >> guard)[2:count + 2]], dtype=np.uint8)
+
+
+def bits_of(text):
+    return np.array([int(c) for c in text], dtype=np.uint8)
+
+
+# The first 100 bits of pi, as SP 800-22 prints them for its examples
+PI_100 = ("11001001000011111101101010100010001000010110100011"
+          "00001000110100110001001100011001100010100010111000")
+
+
+def test_pi_bits_match_the_printed_example():
+    assert "".join(str(value) for value in pi_bits(100)) == PI_100
+
+
+def test_block_frequency_known_answers():
+    # SP 800-22 section 2.2.4 and 2.2.8
+    assert bits.block_frequency_p(bits_of("0110011010"), 3) == pytest.approx(0.801252, abs=1e-6)
+    assert bits.block_frequency_p(bits_of(PI_100), 10) == pytest.approx(0.706438, abs=1e-6)
+
+
+def test_runs_known_answers():
+    # SP 800-22 section 2.3.4 and 2.3.8
+    assert bits.runs_p(bits_of("1001101011")) == pytest.approx(0.147232, abs=1e-6)
+    assert bits.runs_p(bits_of(PI_100)) == pytest.approx(0.500798, abs=1e-6)
+
+
+def test_runs_frequency_prerequisite_scores_zero():
+    # The limit is 2 / sqrt(100) = 0.2 from a half for 100 bits
+    assert bits.runs_p(bits_of("1" * 71 + "0" * 29)) == 0.0
+    assert bits.runs_p(bits_of("0" * 71 + "1" * 29)) == 0.0
+    assert bits.runs_p(bits_of("1" * 69 + "0" * 31)) > 0.0
+
+
+def test_serial_known_answer():
+    # SP 800-22 section 2.11.4: psi-squared 2.8, 1.2 and 0.4 for m = 3, 2 and 1
+    first, second = bits.serial_p(bits_of("0011011101"), 3)
+    assert first == pytest.approx(0.808792, abs=1e-6)
+    assert second == pytest.approx(0.670320, abs=1e-6)
+
+
+def test_serial_counts_patterns_with_wraparound():
+    # 0101... has only the patterns 01 and 10 around its end, 00 and 11 never
+    values = np.tile([0, 1], 512)
+    first, second = bits.serial_p(values, 2)
+    print(f"alternating bits: serial p-values {first:.3g} and {second:.3g}")
+    assert first < 1e-100
+    # a shifted copy of the same bits gives the same p-values
+    assert bits.serial_p(np.roll(values, 1), 2) == pytest.approx((first, second))
+
+
+def test_tests_pass_fair_bits_and_fail_planted_flaws():
+    generator = np.random.default_rng(21)
+    fair = (generator.random(RECORD_BITS) < 0.5).astype(np.uint8)
+    for name, value in (("runs", bits.runs_p(fair)), ("block", bits.block_frequency_p(fair, 128)),
+                        ("serial", min(bits.serial_p(fair, 3)))):
+        print(f"fair bits: {name} p = {value:.3f}")
+        assert value > 0.001
+
+    # Sticky bits make long runs, and flipping bits make short ones
+    assert bits.runs_p(markov_bits(0.47, RECORD_BITS, 8)) < 1e-6
+    assert bits.runs_p(markov_bits(0.53, RECORD_BITS, 9)) < 1e-6
+    assert min(bits.serial_p(markov_bits(0.47, RECORD_BITS, 8), 3)) < 1e-6
+
+    # A ones share that moves between 0.45 and 0.55 every 128 bits keeps the mean at a half
+    share = np.repeat(np.tile([0.45, 0.55], RECORD_BITS // 256), 128)
+    drifting = (generator.random(RECORD_BITS) < share).astype(np.uint8)
+    assert bits.ones_fraction(drifting) == pytest.approx(0.5, abs=0.005)
+    assert bits.block_frequency_p(drifting, 128) < 1e-6
+
+
+def test_mcv_entropy_known_answer():
+    # 8 of 20 samples hold the value 1: p = 0.4 + 2.576 sqrt(0.4 * 0.6 / 19) = 0.689517
+    samples = [0, 1, 1, 2, 0, 1, 2, 2, 0, 1, 0, 1, 1, 0, 2, 2, 1, 0, 2, 1]
+    assert bits.mcv_entropy(samples) == pytest.approx(-np.log2(0.689517), abs=1e-5)
+    assert bits.mcv_entropy(samples) == pytest.approx(0.5363, abs=1e-4)
+
+
+def test_mcv_entropy_planted_bias_both_ways():
+    generator = np.random.default_rng(13)
+    for share in (0.75, 0.25):
+        values = (generator.random(RECORD_BITS) < share).astype(np.uint8)
+        estimate = bits.mcv_entropy(values)
+        print(f"ones share {share}: MCV {estimate:.4f}")
+        # the bound lies about 0.003 above the share, so the estimate sits just below -log2(0.75)
+        assert estimate == pytest.approx(-np.log2(0.75 + 0.0031), abs=0.004)
+    assert bits.mcv_entropy(np.zeros(100, dtype=np.uint8)) == 0.0
+
+
+def test_markov_entropy_hand_case():
+    # 0001101110 (L = 10): P0 = P1 = 0.5. Of the four pairs leaving 0, two stay
+    # (P00 = 0.5), and of the five leaving 1, three stay (P11 = 0.6), so the
+    # all-ones sequence is the most likely: 0.5 * 0.6^127
+    values = bits_of("0001101110")
+    initial, transition = bits.markov_chain(values)
+    assert initial == pytest.approx([0.5, 0.5])
+    assert transition == pytest.approx(np.array([[0.5, 0.5], [0.4, 0.6]]))
+    expected = -(np.log2(0.5) + 127 * np.log2(0.6)) / 128
+    assert bits.markov_entropy(values) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(0.7390, abs=1e-4)
+
+
+def most_likely_log2(initial, transition, length=128):
+    """log2 of the most likely sequence, by dynamic programming over every sequence."""
+    best = np.log2(initial)
+    step = np.log2(transition)
+    for _ in range(length - 1):
+        best = np.max(best[:, None] + step, axis=0)
+    return float(best.max())
+
+
+@pytest.mark.parametrize("initial, transition", [
+    ([0.5, 0.5], [[0.9, 0.1], [0.2, 0.8]]),
+    ([0.3, 0.7], [[0.2, 0.8], [0.7, 0.3]]),
+    ([0.6, 0.4], [[0.45, 0.55], [0.45, 0.55]]),
+    ([0.9, 0.1], [[0.3, 0.7], [0.1, 0.9]]),
+    ([0.2, 0.8], [[0.6, 0.4], [0.3, 0.7]]),
+])
+def test_markov_table_against_every_sequence(initial, transition):
+    table = bits.markov_sequence_log2(np.array(initial), np.array(transition))
+    print(f"chain {initial} {transition}: table {table:.6f}")
+    assert table == pytest.approx(most_likely_log2(np.array(initial), np.array(transition)), abs=1e-9)
+
+
+def test_markov_entropy_against_the_reference_tool():
+    # NIST's reference tool for SP 800-90B, on 8,000,000 bits of its own
+    # test file, prints these probabilities and a min-entropy of 0.99943930316686191
+    initial = np.array([0.499830875, 0.500169125])
+    transition = np.array([[0.49985620132414821, 0.50014379867585179],
+                           [0.49980544080964612, 0.50019455919035383]])
+    assert -bits.markov_sequence_log2(initial, transition) / 128 == pytest.approx(0.99943930316686191, abs=1e-12)
+
+
+def test_markov_entropy_planted_correlation():
+    for flip in (0.2, 0.8):
+        estimate = bits.markov_entropy(markov_bits(flip, RECORD_BITS, 17))
+        # the likeliest sequence stays (0.2) or alternates (0.8), 127 steps at 0.8
+        expected = -(np.log2(0.5) + 127 * np.log2(0.8)) / 128
+        print(f"flip {flip}: Markov {estimate:.4f}, {expected:.4f} expected")
+        assert estimate == pytest.approx(expected, abs=0.01)
+    fair = markov_bits(0.5, RECORD_BITS, 19)
+    assert bits.markov_entropy(fair) > 0.98
+    assert bits.markov_entropy(fair) <= 1.0
+
+
+def test_estimates_and_tests_refuse_bad_input():
+    for function in (bits.markov_entropy, bits.runs_p, lambda values: bits.block_frequency_p(values, 4),
+                     lambda values: bits.serial_p(values, 2)):
+        with pytest.raises(ValueError):
+            function(np.array([0, 1, 2, 1, 0, 1, 0, 1]))
+        with pytest.raises(ValueError):
+            function(np.array([1]))
+    with pytest.raises(ValueError, match="never leave"):
+        bits.markov_entropy(np.ones(50, dtype=np.uint8))
+    with pytest.raises(ValueError, match="no block"):
+        bits.block_frequency_p(np.ones(50, dtype=np.uint8), 128)
+
+
+def test_output_record_kind(tmp_path):
+    values = markov_bits(0.5, 256, 6)
+    path = write_record(tmp_path / "raw.txt", values)
+    with pytest.raises(bits.BitRecordError, match="output bits"):
+        bits.read_bit_record(path, "output")
+    path.write_text(path.read_text().replace("raw bits", "output bits", 1))
+    assert np.array_equal(bits.read_bit_record(path, "output"), values)
