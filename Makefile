@@ -7,7 +7,7 @@ CONFIG := signoff/davtrng.toml
 CELLS := bias noise_amp chargepump comparator ring tspc_div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout cosim run test pytest logic signoff drift clean
+.PHONY: all netlist layout cosim run test pytest logic signoff drift seeds clean
 
 all: run
 
@@ -62,6 +62,12 @@ logic:
 # it to the other, at the tt, ss and ff corners (recorded, not in CI)
 drift: netlist layout cosim
 	signoff sim runs/drift.toml model --samples 0
+
+# Run the model at ss_hot, where its raw bits once failed three SP 800-22
+# tests, at ten further noise seeds (recorded, not in CI)
+SEEDS_CORNER ?= ss_hot
+seeds: netlist layout cosim
+	signoff sim runs/seeds.toml model --corner $(SEEDS_CORNER) --samples 0
 
 clean:
 	rm -rf build

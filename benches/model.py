@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -74,12 +75,29 @@ BIAS_FOR_RING = (
 
 DRIFT_CONDITIONS = (("cold", -40.0, 1.62), ("hot", 125.0, 1.98))
 MODEL_SEED = 1
+
+# The logic runs in XOR-2, so each output bit takes two passed raw bits. The
+# record holds 2^17 output bits, and the raw rows take its first 2^17 raw bits.
+FOLD = 2
 MODEL_BITS = 131072
-DRIFT_BITS = 32768
+RAW_BITS = 131072
+DRIFT_BITS = 16384
 DRIFT_AFTER = 4096
+
+# Statistical tests on the bits: SP 800-22 block frequency over blocks of
+# 128 bits and the serial test over 3-bit patterns, the smaller of its two
+# p-values
+BLOCK_BITS = 128
+SERIAL_LENGTH = 3
+
+# The further seeds run only the 2^17 raw bits of the raw rows, two at a time
+SEED_BITS = RAW_BITS // FOLD
+SEED_JOBS = 2
+
 # The model refuses a parameter file without this last line
 PARAMETERS_END = "end"
-MODEL_SOURCES = ("rtl/davtrng_ctrl.sv", "model/davtrng_macro.sv", "model/tb/davtrng_model_tb.sv")
+MODEL_SOURCES = ("rtl/davtrng_ctrl.sv", "rtl/davtrng_health.sv", "rtl/davtrng_xor.sv", "rtl/davtrng_logic.sv",
+                 "model/davtrng_macro.sv", "model/tb/davtrng_model_tb.sv")
 
 
 def log(message):
@@ -466,14 +484,16 @@ def falling_codes(periods):
     return [code for code in range(1, len(periods)) if periods[code] >= periods[code - 1]]
 
 
-def run_model(work, name, params_path, bits_count, drift_path=None):
-    """Run the model testbench and return its printed figures."""
-    record = work / f"{name}_bits.txt"
-    command = ["vvp", "-n", str(work / "model_tb.vvp"), f"+params={params_path}", f"+seed={MODEL_SEED}",
-               f"+bits={bits_count}", f"+record={record}"]
+def run_model(work, name, params_path, bits_count, drift_path=None, seed=MODEL_SEED, collapse=False):
+    """Run the model testbench and return its printed figures and its raw and output records."""
+    records = (work / f"{name}_bits.txt", work / f"{name}_output_bits.txt")
+    command = ["vvp", "-n", str(work / "model_tb.vvp"), f"+params={params_path}", f"+seed={seed}",
+               f"+bits={bits_count}", f"+record={records[0]}", f"+output_record={records[1]}"]
     if drift_path is not None:
         command += [f"+drift_params={drift_path}", f"+drift_after={DRIFT_AFTER}"]
-    log(f"running the model ({name})")
+    if collapse:
+        command.append("+collapse")
+    log(f"running the model ({name}, seed {seed})")
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     errors = re.findall(r"^model: error: .*$", result.stdout + result.stderr, re.MULTILINE)
@@ -485,7 +505,7 @@ def run_model(work, name, params_path, bits_count, drift_path=None):
         if key in figures:
             raise BenchError(f"the model run {name} printed {key} twice")
         figures[key] = float(value)
-    return figures, record
+    return figures, records
 
 
 def compile_model(work):
@@ -505,10 +525,57 @@ def need(figures, names, run):
         raise BenchError(f"the model run {run} printed no {', '.join(missing)}")
 
 
+def read_records(figures, records, bits_count, run):
+    """Raw and output records of a run, each checked for its full length and the output against the raw."""
+    need(figures, ("bits_recorded", "output_bits_recorded"), run)
+    raw = bits.read_bit_record(records[0], "raw")
+    output = bits.read_bit_record(records[1], "output")
+    if raw.size != FOLD * bits_count or figures["bits_recorded"] != FOLD * bits_count:
+        raise BenchError(f"the model run {run} recorded {raw.size} raw bits, {FOLD * bits_count} asked for")
+    if output.size != bits_count or figures["output_bits_recorded"] != bits_count:
+        raise BenchError(f"the model run {run} recorded {output.size} output bits, {bits_count} asked for")
+    folded = np.bitwise_xor.reduce(raw.reshape(-1, FOLD), axis=1)
+    wrong = np.flatnonzero(folded != output)
+    if wrong.size:
+        raise BenchError(f"the model run {run} sent out {wrong.size} bits unequal to the XOR of their raw pair, "
+                         f"the first at output bit {wrong[0]}")
+    return raw, output
+
+
+def bit_figures(values, prefix=""):
+    """Entropy estimates and test p-values of a bit record."""
+    return {
+        f"{prefix}ones_fraction": bits.ones_fraction(values),
+        f"{prefix}lag1_abs": abs(bits.lag1(values)),
+        f"{prefix}mcv_entropy": bits.mcv_entropy(values),
+        f"{prefix}markov_entropy": bits.markov_entropy(values),
+        f"{prefix}runs_p": bits.runs_p(values),
+        f"{prefix}block_frequency_p": bits.block_frequency_p(values, BLOCK_BITS),
+        f"{prefix}serial_p": min(bits.serial_p(values, SERIAL_LENGTH)),
+    }
+
+
+def seed_figures(work, params_path, seed):
+    """Raw figures of one further seed, over the 2^17 raw bits of the raw rows."""
+    name = f"seed{seed}"
+    figures, records = run_model(work, name, params_path, SEED_BITS, seed=seed)
+    need(figures, ("settled_trim", "trim_steps"), name)
+    raw, _ = read_records(figures, records, SEED_BITS, name)
+    results = bit_figures(raw)
+    results["lag1"] = bits.lag1(raw)
+    results["settled_trim"] = figures["settled_trim"]
+    results["trim_steps"] = figures["trim_steps"]
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench")
     parser.add_argument("--drift", action="store_true", help="also move between -40 C at 1.62 V and 125 C at 1.98 V")
+    parser.add_argument("--seeds", type=int, default=0, metavar="N",
+                        help=f"also run the model at seeds {MODEL_SEED + 1} to {MODEL_SEED} + N, two at a time")
     arguments = parser.parse_args()
+    if arguments.seeds < 0:
+        parser.error("--seeds needs a count of at least 0")
 
     work, header, netlist, vdd = environment()
     work.mkdir(parents=True, exist_ok=True)
@@ -549,21 +616,24 @@ def main():
         print("fclk_rises = 0")
         return
 
-    # Model run
+    # Model run, then the noise collapse
     compile_model(work)
-    figures, record = run_model(work, "model", params_path, MODEL_BITS)
-    need(figures, ("calibrated_ratio", "settled_trim", "ready_us", "period_mean_ns", "bits_recorded"), "model")
-    recorded = bits.read_bit_record(record)
-    if recorded.size != MODEL_BITS or figures["bits_recorded"] != MODEL_BITS:
-        raise BenchError(f"the model recorded {recorded.size} bits, {MODEL_BITS} asked for")
+    figures, records = run_model(work, "model", params_path, MODEL_BITS, collapse=True)
+    need(figures, ("calibrated_ratio", "settled_trim", "calibrated_us", "ready_us", "trim_steps", "period_mean_ns",
+                   "collapse_alarm_periods", "collapse_first_cause"), "model")
+    raw, output = read_records(figures, records, MODEL_BITS, "model")
     model_period = figures["period_mean_ns"] * 1e-9
 
     results = {
         "calibrated_ratio": figures["calibrated_ratio"],
-        "ones_fraction": bits.ones_fraction(recorded),
-        "lag1_abs": abs(bits.lag1(recorded)),
+        **bit_figures(raw[:RAW_BITS]),
+        **bit_figures(output, "xor2_"),
+        "collapse_alarm_periods": figures["collapse_alarm_periods"],
+        "collapse_first_cause": figures["collapse_first_cause"],
         "period_error_pct": 100 * abs(model_period - transistor_period) / transistor_period,
         "settled_trim": figures["settled_trim"],
+        "trim_steps": figures["trim_steps"],
+        "calibrated_us": figures["calibrated_us"],
         "ready_us": figures["ready_us"],
         "fclk_rises": 1,
         "fs_khz": 1e-3 / analytic_period,
@@ -590,7 +660,9 @@ def main():
     if arguments.drift:
         for first, second in (("cold", "hot"), ("hot", "cold")):
             name = f"drift_{first}_to_{second}"
-            drift, _ = run_model(work, name, parameter_sets[first][2], DRIFT_BITS, parameter_sets[second][2])
+            drift, drift_records = run_model(work, name, parameter_sets[first][2], DRIFT_BITS,
+                                             parameter_sets[second][2])
+            read_records(drift, drift_records, DRIFT_BITS, name)
             need(drift, ("trim_before", "ratio_before", "ratio_switched", "ratio_after", "final_trim"), name)
             results[f"{name}_before"] = drift["ratio_before"]
             results[f"{name}_switched"] = drift["ratio_switched"]
@@ -601,6 +673,16 @@ def main():
             drift_params = parameter_sets[tag][0]
             results[f"{tag}_period_sigma_ns"] = drift_params["period_sigma"] * 1e9
             results[f"{tag}_fclk_code0_mhz"] = 1e-6 / drift_params["fclk_period_0"]
+
+    # Further seeds
+    if arguments.seeds:
+        seeds = range(MODEL_SEED + 1, MODEL_SEED + 1 + arguments.seeds)
+        with ThreadPoolExecutor(max_workers=SEED_JOBS) as pool:
+            runs = list(pool.map(lambda seed: seed_figures(work, params_path, seed), seeds))
+        for seed, figures in zip(seeds, runs):
+            for name in ("runs_p", "block_frequency_p", "serial_p", "lag1", "ones_fraction", "mcv_entropy",
+                         "markov_entropy", "settled_trim", "trim_steps"):
+                results[f"seed{seed}_{name}"] = figures[name]
 
     for name, value in results.items():
         if not np.isfinite(value):

@@ -3,7 +3,10 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from meas import bits
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model.py"
@@ -83,9 +86,47 @@ def test_every_case_file_ends_with_the_end_line():
 
 
 def test_whole_case_file_runs(model_work):
-    figures, _ = model.run_model(model_work, "whole", CASE, 64)
+    figures, records = model.run_model(model_work, "whole", CASE, 64, collapse=True)
     print(f"whole case: {figures}")
-    assert figures["bits_recorded"] == 64
+    assert figures["bits_recorded"] == 128
+    assert figures["output_bits_recorded"] == 64
+    raw, output = model.read_records(figures, records, 64, "whole")
+    assert np.array_equal(raw[0::2] ^ raw[1::2], output)
+
+    # The start-up test of 1024 raw bits lies between the end of calibration and ready
+    period_us = figures["period_mean_ns"] * 1e-3
+    assert figures["ready_us"] - figures["calibrated_us"] == pytest.approx(1025 * period_us, rel=0.02)
+
+    # A collapse to a tenth of the noise raises the noise alarm within two tracking windows
+    assert 0 < figures["collapse_alarm_periods"] <= 518
+    assert int(figures["collapse_first_cause"]) & 4
+
+
+def test_short_or_unfolded_record_fails(model_work):
+    figures, records = model.run_model(model_work, "folded", CASE, 64)
+    model.read_records(figures, records, 64, "folded")
+    with pytest.raises(model.BenchError, match="128 raw bits, 256 asked for"):
+        model.read_records(figures, records, 128, "folded")
+
+    # Flip one output bit, so that it no longer equals the XOR of its raw pair
+    lines = records[1].read_text().splitlines()
+    lines[1] = ("1" if lines[1][5] == "0" else "0").join((lines[1][:5], lines[1][6:]))
+    records[1].write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.BenchError, match="1 bits unequal to the XOR of their raw pair, the first at output bit 5"):
+        model.read_records(figures, records, 64, "folded")
+
+    # Cut the output record short
+    records[1].write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    with pytest.raises(bits.BitRecordError):
+        model.read_records(figures, records, 64, "folded")
+
+
+def test_bit_figures_name_every_figure():
+    values = np.random.default_rng(3).integers(0, 2, 4096)
+    figures = model.bit_figures(values, "xor2_")
+    assert sorted(figures) == sorted(f"xor2_{name}" for name in (
+        "ones_fraction", "lag1_abs", "mcv_entropy", "markov_entropy", "runs_p", "block_frequency_p", "serial_p"))
+    assert all(np.isfinite(value) for value in figures.values())
 
 
 def test_cut_parameter_file_fails_the_model_run(model_work):

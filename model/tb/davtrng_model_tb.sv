@@ -7,7 +7,7 @@ module davtrng_model_tb;
     localparam real ENABLE_TIME_NS = 1000.0;
     localparam int DIFFERENCES = 256;
     localparam real SUM_PER_PERIOD = 1.128 * 256;
-    localparam int READY_EDGE_LIMIT = 2000;
+    localparam int READY_EDGE_LIMIT = 3000;
     localparam int SETTLED_WINDOWS = 4;
     localparam int SETTLE_WINDOW_LIMIT = 64;
     localparam int WINDOW_EDGES = 260;
@@ -15,10 +15,24 @@ module davtrng_model_tb;
     localparam real STALL_NS = 1.0e6;
     localparam int BITS_PER_LINE = 64;
 
+    // XOR-2 output, two passed raw bits to each output bit
+    localparam logic [1:0] XOR_MODE = 2'd1;
+    localparam int FOLD = 2;
+
+    // Noise collapse: the counted sigma scaled by a tenth, and the alarm
+    // awaited over four tracking windows
+    localparam real COLLAPSE_SCALE = 0.1;
+    localparam int COLLAPSE_EDGE_LIMIT = 4 * WINDOW_EDGES;
+    localparam int NOISE_CAUSE = 2;
+
     // Spans of slow periods
     localparam int BEFORE = 0;
     localparam int SWITCHED = 1;
     localparam int RECORDED = 2;
+
+    // Records
+    localparam int RAW = 0;
+    localparam int OUTPUT = 1;
 
     logic       enable;
     logic [4:0] trim;
@@ -28,35 +42,48 @@ module davtrng_model_tb;
     logic       bit_out;
     logic       strobe;
     logic       ready;
+    logic       alarm;
+    logic [2:0] alarm_cause;
 
     davtrng_macro macro (.enable(enable), .trim(trim), .sclk(sclk), .fclk(fclk), .raw(raw));
 
-    davtrng_ctrl ctrl (
-        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(1'b0),
-        .bypass_trim(5'd0), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim)
+    davtrng_logic dut (
+        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(1'b0), .bypass_trim(5'd0),
+        .xor_mode(XOR_MODE), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim),
+        .alarm(alarm), .alarm_cause(alarm_cause)
     );
 
     string params_path;
-    string record_path;
+    string record_path [2];
     string drift_path;
     int    bits = 131072;
     int    drift_after = 0;
     bit    drift = 1'b0;
-    int    record_file;
+    bit    collapse = 1'b0;
 
     // Run state
     longint slow_edges = 0;
     longint edge_limit = READY_EDGE_LIMIT;
     longint edges_at_check = -1;
+    longint collapse_edge = -1;
+    real    calibrated_time;
     real    ready_time;
     bit     ready_seen = 1'b0;
-    int     strobes_after_ready = 0;
+    bit     recording = 1'b0;
+    bit     collapsing = 1'b0;
+    logic [2:0] first_cause;
+    int     passed = 0;
     int     trim_steps = 0;
     int     windows = 0;
     int     last_sum = -1;
-    int     bits_recorded = 0;
-    string  line_buffer = "";
     bit     finished = 1'b0;
+
+    // Record files, 64 bits a line
+    int     record_file [2];
+    int     record_count [2];
+    int     recorded [2];
+    string  line_buffer [2];
+    int     line_length [2];
 
     // Period statistics by span (Welford), with FCLK rises between the
     // span's first and last slow edges
@@ -117,6 +144,35 @@ module davtrng_model_tb;
         $fatal(1, "model: %s", message);
     endtask
 
+    task automatic open_record(input int record, input string kind, input int count);
+        record_file[record] = $fopen(record_path[record], "w");
+        if (record_file[record] == 0) fail($sformatf("cannot write %s", record_path[record]));
+        $fdisplay(record_file[record], "# davtrng %s bits %0d", kind, count);
+        record_count[record] = count;
+        recorded[record] = 0;
+        line_buffer[record] = "";
+        line_length[record] = 0;
+    endtask
+
+    // Count each line's bits apart, because Icarus gives a wrong len() for
+    // an element of a string array
+    task automatic add_bit(input int record, input logic value);
+        if (recorded[record] >= record_count[record]) return;
+        line_buffer[record] = {line_buffer[record], value ? "1" : "0"};
+        line_length[record]++;
+        recorded[record]++;
+        if (line_length[record] == BITS_PER_LINE || recorded[record] == record_count[record]) begin
+            $fdisplay(record_file[record], "%s", line_buffer[record]);
+            line_buffer[record] = "";
+            line_length[record] = 0;
+        end
+    endtask
+
+    task automatic close_record(input int record);
+        $fdisplay(record_file[record], "# end");
+        $fclose(record_file[record]);
+    endtask
+
     // Stop a run whose slow clock has stalled. The check wakes once in
     // STALL_NS, because a process on every FCLK edge would cost a fifth of
     // the run.
@@ -130,37 +186,61 @@ module davtrng_model_tb;
     // Count slow edges and add their periods
     always @(posedge sclk) begin
         slow_edges++;
+        if (collapsing && slow_edges - collapse_edge > COLLAPSE_EDGE_LIMIT)
+            fail($sformatf("no noise alarm within %0d slow periods of the collapse (alarm_cause %03b)",
+                           COLLAPSE_EDGE_LIMIT, alarm_cause));
         if (slow_edges > edge_limit)
-            fail($sformatf("time-out after %0d slow periods (ready %0b, %0d bits recorded)",
-                           slow_edges, ready, bits_recorded));
+            fail($sformatf("time-out after %0d slow periods (ready %0b, %0d raw and %0d output bits recorded)",
+                           slow_edges, ready, recorded[RAW], recorded[OUTPUT]));
         if (last_rise_time >= 0.0) add_period($realtime, $realtime - last_rise_time);
         last_rise_time = $realtime;
     end
 
-    // Count trim moves after ready. The last search decision moves trim in
-    // the cycle in which ready rises, and is not counted.
-    always @(trim) if (ready_seen && $realtime > ready_time) trim_steps++;
+    // Count trim moves after ready, and log them against the raw record
+    always @(trim) begin
+        if (ready_seen && $realtime > ready_time) begin
+            trim_steps++;
+            $display("trim: raw bit %0d code %0d", recorded[RAW], trim);
+        end
+    end
 
     // Read each window sum on the decision edge, before it clears, and log
     // it with the trim code for the calibration trajectory
-    always @(posedge ctrl.decide) begin
+    always @(posedge dut.decide) begin
         @(posedge fclk);
-        last_sum = ctrl.sum;
+        last_sum = dut.sum;
         windows++;
-        $display("trajectory: %.3f us sum %0d trim %0d", ($realtime - ENABLE_TIME_NS) / 1000.0, last_sum, trim);
+        $display("trajectory: %.3f us sum %0d trim %0d raw %0d", ($realtime - ENABLE_TIME_NS) / 1000.0,
+                 last_sum, trim, recorded[RAW]);
     end
 
-    // Write the strobed bits as they come
-    always @(negedge strobe) begin
-        if (ready_seen) strobes_after_ready++;
-        if (span_open[RECORDED] && bits_recorded < bits) begin
-            line_buffer = {line_buffer, bit_out ? "1" : "0"};
-            bits_recorded++;
-            if (line_buffer.len() == BITS_PER_LINE || bits_recorded == bits) begin
-                $fdisplay(record_file, "%s", line_buffer);
-                line_buffer = "";
-            end
+    // Take the raw bit that the logic passes to the decorrelator, which mode
+    // 0 would send out, in the cycle of its slow edge, and the output bit in
+    // the cycle after. Waking on the slow edge alone costs far less than a
+    // process on every FCLK edge.
+    always @(posedge dut.ctrl.slow_edge) begin
+        @(negedge fclk);
+        if (dut.pass === 1'b1 && ready_seen) begin
+            passed++;
+            if (recording) add_bit(RAW, raw);
         end
+        @(negedge fclk);
+        if (strobe === 1'b1) begin
+            if (alarm !== 1'b0) fail("strobe with alarm high");
+            if (recording) add_bit(OUTPUT, bit_out);
+        end
+    end
+
+    // A record must not be cut by ready falling
+    always @(negedge ready) begin
+        if (recording) fail($sformatf("ready fell during the record after %0d raw bits (alarm_cause %03b)",
+                                      recorded[RAW], alarm_cause));
+    end
+
+    // Only the noise collapse may raise alarm
+    always @(posedge alarm) begin
+        first_cause = alarm_cause;
+        if (!collapsing) fail($sformatf("alarm rose with cause %03b after %0d slow periods", alarm_cause, slow_edges));
     end
 
     // Wait for tracking to hold trim over SETTLED_WINDOWS windows
@@ -170,7 +250,7 @@ module davtrng_model_tb;
         logic [4:0] held;
         while (stable < SETTLED_WINDOWS && checked < SETTLE_WINDOW_LIMIT) begin
             held = trim;
-            @(posedge ctrl.decide);
+            @(posedge dut.decide);
             @(negedge fclk);
             @(negedge fclk);
             checked++;
@@ -180,19 +260,25 @@ module davtrng_model_tb;
 
     initial begin
         int seed;
+        string path;
         logic [4:0] trim_before;
         real ratio_before;
         real ratio_switched;
         real fclk_before;
         real fclk_recorded;
+        real sigma_counted;
 
         if (!$value$plusargs("params=%s", params_path)) fail("+params=PATH is required");
-        if (!$value$plusargs("record=%s", record_path)) fail("+record=PATH is required");
+        if (!$value$plusargs("record=%s", path)) fail("+record=PATH is required");
+        record_path[RAW] = path;
+        if (!$value$plusargs("output_record=%s", path)) fail("+output_record=PATH is required");
+        record_path[OUTPUT] = path;
         void'($value$plusargs("bits=%d", bits));
         if ($value$plusargs("drift_params=%s", drift_path)) begin
             drift = 1'b1;
             if (!$value$plusargs("drift_after=%d", drift_after)) fail("+drift_params needs +drift_after=N");
         end
+        collapse = $test$plusargs("collapse");
         if (bits <= 0) fail("+bits must be positive");
 
         // Load, then enable from a defined low
@@ -200,22 +286,24 @@ module davtrng_model_tb;
         #1 enable = 1'b0;
         macro.load(params_path);
         if ($value$plusargs("seed=%d", seed)) macro.reseed(seed);
-        record_file = $fopen(record_path, "w");
-        if (record_file == 0) fail($sformatf("cannot write %s", record_path));
-        $fdisplay(record_file, "# davtrng raw bits %0d", bits);
+        open_record(RAW, "raw", FOLD * bits);
+        open_record(OUTPUT, "output", bits);
         #(ENABLE_TIME_NS - 1.0) enable = 1'b1;
 
-        // Calibrate
+        // Calibrate, then pass the start-up test
+        wait (dut.calibrated === 1'b1);
+        calibrated_time = $realtime;
         wait (ready === 1'b1);
         ready_time = $realtime;
         ready_seen = 1'b1;
-        edge_limit = slow_edges + drift_after + SETTLE_WINDOW_LIMIT * WINDOW_EDGES + bits + SPARE_EDGES;
+        edge_limit = slow_edges + drift_after + SETTLE_WINDOW_LIMIT * WINDOW_EDGES + FOLD * bits + SPARE_EDGES;
+        $display("model: calibrated_us = %.3f", (calibrated_time - ENABLE_TIME_NS) / 1000.0);
         $display("model: ready_us = %.3f", (ready_time - ENABLE_TIME_NS) / 1000.0);
 
         // Move to the second parameters, then let tracking settle
         if (drift) begin
             open_span(BEFORE, 0);
-            wait (strobes_after_ready >= drift_after);
+            wait (passed >= drift_after);
             span_open[BEFORE] = 1'b0;
             trim_before = trim;
             fclk_before = span_fclk_period(BEFORE);
@@ -228,15 +316,22 @@ module davtrng_model_tb;
             settle();
             while (span_open[SWITCHED]) @(span_closed);
             ratio_switched = span_sigma(SWITCHED) / (macro.fclk_period[trim_before] * 1.0e9);
+
+            // Start the record after an output bit, so that the next passed
+            // raw bit begins a fold
+            wait (ready === 1'b1);
+            @(negedge strobe);
         end
 
         // Record
         $display("model: settled_trim = %0d", trim);
         open_span(RECORDED, 0);
-        wait (bits_recorded >= bits);
+        recording = 1'b1;
+        wait (recorded[OUTPUT] >= bits);
+        recording = 1'b0;
         span_open[RECORDED] = 1'b0;
-        $fdisplay(record_file, "# end");
-        $fclose(record_file);
+        close_record(RAW);
+        close_record(OUTPUT);
 
         fclk_recorded = span_fclk_period(RECORDED);
         $display("model: final_trim = %0d", trim);
@@ -252,7 +347,24 @@ module davtrng_model_tb;
             $display("model: ratio_switched = %.5f", ratio_switched);
             $display("model: ratio_after = %.5f", span_sigma(RECORDED) / fclk_recorded);
         end
-        $display("model: bits_recorded = %0d", bits_recorded);
+        $display("model: bits_recorded = %0d", recorded[RAW]);
+        $display("model: output_bits_recorded = %0d", recorded[OUTPUT]);
+
+        // Collapse the noise to a tenth, as a die whose amplifier has died,
+        // and count slow periods until the noise monitor raises alarm
+        if (collapse) begin
+            sigma_counted = macro.period_sigma;
+            collapse_edge = slow_edges;
+            edge_limit = slow_edges + COLLAPSE_EDGE_LIMIT + 1;
+            collapsing = 1'b1;
+            macro.period_sigma = COLLAPSE_SCALE * sigma_counted;
+            wait (alarm_cause[NOISE_CAUSE] === 1'b1);
+            @(negedge fclk);
+            if (ready !== 1'b0) fail("ready stayed high with the noise alarm");
+            $display("model: collapse_alarm_periods = %0d", slow_edges - collapse_edge);
+            $display("model: collapse_first_cause = %0d", first_cause);
+        end
+
         finished = 1'b1;
         $finish;
     end
