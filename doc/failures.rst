@@ -76,3 +76,9 @@ Control logic
 
 Window sum missing the 8 ns cycle at the slow corner
    The first calibration logic added each count difference to the 16-bit window sum in one cycle, after a 12-bit subtraction and a magnitude. A quick Yosys and OpenSTA check with the ss_n40C_1v60 library and the 5 % derate showed that path 4.2 ns over the 8 ns FCLK period. The difference is now formed without a subtractor, by a second counter that is loaded with the last count and counts down through the next period, and its magnitude is added to the sum four bits a cycle, least significant first. The add takes four of the thirty or more FCLK cycles in a slow period and is exact. The routed block meets setup by 0.46 ns at ss_n40C_1v60 (`signoff sim signoff/davtrng.toml flow --corner tt` on commit 6dc0434).
+
+Model
+-----
+
+Raw bits at ss_hot failing three SP 800-22 tests
+   In the model bench of commit 4617012 the 2^17 raw bits at ss_hot failed block frequency over 128-bit blocks (p = 0.0015), runs (p = 0.0004) and serial over 3-bit patterns (p = 0.0088), with a lag-1 autocorrelation of +0.0098, while the other corners passed. A rerun of that commit at ss_hot gave the same record, and ten further seeds on its parameters passed every test, as did seed 1 and ten further seeds on the parameters of commit 9dff6fa (`make seeds`). The deviation was already present over the first 59138 bits, before any tracking step, and a Python copy of the model's splitmix64 and Box-Muller source, driving the same phase arithmetic, gave uniform p-values over 1000 seeds. The failing record is therefore one draw of the noise, and nothing was changed. The model bench now prints the runs, block frequency and serial p-values of the raw and XOR-2 bits at every corner. runs/ss_hot_seeds.md holds the tables and the commands.
