@@ -49,7 +49,7 @@ signoff:
 	signoff run signoff/noise_amp.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 pytest:
 	$(PYTHON) -m pytest -q tests

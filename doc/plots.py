@@ -62,6 +62,7 @@ def spectrum(run, out, label):
 
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
+RAW_BITS = 131072
 
 
 def read_parameters(path):
@@ -122,15 +123,22 @@ def trajectory(run, out, label):
 def bit_statistics(run, out, label):
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))
     ones = []
+    xor_ones = []
     for corner in CORNERS:
-        record = bits.read_bit_record(run / "model" / corner / "model_bits.txt")
+        # the raw rows take the first 2^17 of the run's 2^18 passed raw bits
+        record = bits.read_bit_record(run / "model" / corner / "model_bits.txt")[:RAW_BITS]
         ones.append(bits.ones_fraction(record))
+        xor_ones.append(bits.ones_fraction(bits.read_bit_record(run / "model" / corner / "model_output_bits.txt")))
         if corner == "tt":
             signed = record.astype(float) - record.mean()
             lags = np.arange(1, 17)
             correlation = [np.dot(signed[:-lag], signed[lag:]) / np.dot(signed, signed) for lag in lags]
             bound = 3 / np.sqrt(record.size)
-    left.bar(CORNERS, ones)
+    place = np.arange(len(CORNERS))
+    left.bar(place - 0.2, ones, width=0.4, label="raw")
+    left.bar(place + 0.2, xor_ones, width=0.4, label="XOR-2")
+    left.set_xticks(place, CORNERS)
+    left.legend(fontsize=7)
     left.axhline(0.49, color="grey", linestyle=":")
     left.axhline(0.51, color="grey", linestyle=":")
     left.set_ylim(0.485, 0.515)
@@ -139,9 +147,9 @@ def bit_statistics(run, out, label):
     right.bar(lags, correlation)
     right.axhline(bound, color="grey", linestyle=":")
     right.axhline(-bound, color="grey", linestyle=":")
-    right.set_xlabel("lag (bits), tt")
+    right.set_xlabel("lag (raw bits), tt")
     right.set_ylabel("autocorrelation")
-    figure.suptitle(f"Raw bits after calibration, model, {label}", fontsize=9)
+    figure.suptitle(f"Bits after ready, model, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "raw_bits.png", dpi=90)
     plt.close(figure)
