@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-checking logic testbenches in Icarus"""
+"""Self-checking testbenches of the logic and the model in Icarus"""
 
 import os
 import re
@@ -17,7 +17,8 @@ CASES = (f"+cases={ROOT / 'tests' / 'cases'}",)
 # control testbench keeps the SCLK sweep and the reset test on synthetic
 # clocks, the logic and health testbenches run the logic around the model, the
 # healthy-source testbench drives the health tests alone with synthetic takes,
-# and the decorrelator testbench runs the logic in bypass on synthetic clocks.
+# the decorrelator testbench runs the logic in bypass on synthetic clocks, and
+# the model testbench compares the real-number model with its own equations.
 BENCHES = (
     ("davtrng_ctrl_tb", ("rtl/davtrng_ctrl.sv", "rtl/tb/davtrng_ctrl_tb.sv"), (), None, ()),
     ("davtrng_logic_tb", LOGIC + ("model/davtrng_macro.sv", "rtl/tb/davtrng_logic_tb.sv"), CASES, None, ()),
@@ -26,9 +27,10 @@ BENCHES = (
     ("davtrng_healthy_tb", ("rtl/davtrng_health.sv", "rtl/tb/davtrng_healthy_tb.sv"), (), "health_failures",
      ("alarms",)),
     ("davtrng_xor_tb", LOGIC + ("rtl/tb/davtrng_xor_tb.sv",), (), "xor_failures", ()),
+    ("davtrng_macro_tb", ("model/davtrng_macro.sv", "model/tb/davtrng_macro_tb.sv"), CASES, "model_failures", ()),
 )
 
-FIGURES = ("failures", "unknown_outputs", "health_failures", "xor_failures", "healthy_alarms")
+FIGURES = ("failures", "unknown_outputs", "health_failures", "xor_failures", "healthy_alarms", "model_failures")
 
 ERROR_LINE = re.compile(r"^\s*(logic|model): error:", re.MULTILINE)
 

@@ -98,8 +98,9 @@ def test_figures_add_up_by_group():
     logic.add_figures(figures, {"checks": 9, "failures": 3, "unknown_outputs": 0}, "health_failures")
     logic.add_figures(figures, {"checks": 9, "failures": 4, "unknown_outputs": 1, "alarms": 5}, "health_failures")
     logic.add_figures(figures, {"checks": 9, "failures": 6, "unknown_outputs": 0}, "xor_failures")
-    assert figures == {"failures": 14, "unknown_outputs": 3, "health_failures": 7, "xor_failures": 6,
-                       "healthy_alarms": 5}
+    logic.add_figures(figures, {"checks": 9, "failures": 2, "unknown_outputs": 0}, "model_failures")
+    assert figures == {"failures": 16, "unknown_outputs": 3, "health_failures": 7, "xor_failures": 6,
+                       "healthy_alarms": 5, "model_failures": 2}
 
 
 def test_every_group_is_a_figure():

@@ -88,7 +88,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make` | Netlists the cells, compiles the logic and runs the whole circuit at tt in bypass at code 0, then prints the bits it strobed |
 | `make layout` | Draws the noise amplifier core with Magic and writes build/layout/noise_amp.gds |
 | `make drift` | Calibrates the model at -40 C and 1.62 V and moves it to 125 C and 1.98 V, and the other way, at the tt, ss and ff corners (about 20 CPU minutes a corner, not in CI) |
-| `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the logic testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` |
+| `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the calibration testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` (or none) |
 
 `signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` creates a venv under build/venv (installing python3-venv if the system lacks it), installs the Python packages there, puts it first on PATH and runs `make test` on a clean build; it passes with an empty HOME and with a Debian python3 that refuses installs into the system. For runs by hand, `python3 -m venv build/venv && build/venv/bin/pip install numpy scipy pytest matplotlib` and `build/venv/bin` first on PATH do the same.
 
@@ -172,4 +172,4 @@ The per-run times are the sums of the wall times of the run folders of the clean
 
 ## Open items
 
-Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints: the XOR decorrelator, the online health tests, and the design review's G5, G6, G8 and G9, which are not repaired yet. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan and of the first cut in `doc/design_review.rst`.
+Every row and part that is not met or not built is listed in `signoff/pending`, which `make test` prints. The list is empty: every row of the specification and of the project is built and met, and the design review's items are repaired. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. Design failures met so far are kept in `doc/failures.rst`, and the review of the plan and of the first cut in `doc/design_review.rst`.

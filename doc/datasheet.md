@@ -202,15 +202,4 @@ The ones fraction of 2^17 bits after calibration at each corner, and the autocor
 
 ## Open items
 
-The items below are open in `signoff/pending`, which the test command prints.
-
-| Item | State |
-|---|---|
-| XOR decorrelator on the raw bits | not built |
-| Online health tests of the raw bits | not built |
-| Ready at the trim ends, design review G5 | no floor yet: a collapsed noise source at code 31 can still give ready |
-| Flow slack parser, design review G6 | a non-finite slack is not rejected yet |
-| Model fault, design review G8 | the planted fault moves a block-run check, not a model figure |
-| ss_hot bit statistics, design review G9 | the review's run failed three SP 800-22 tests at ss_hot; not investigated yet |
-
-The analog blocks other than the noise amplifier core are not drawn, so their figures carry estimated wire loads only, and the macro's total area is not known yet.
+No item is open in `signoff/pending`. The analog blocks other than the noise amplifier core are not drawn, so their figures carry estimated wire loads only, and the macro's total area is not known yet.
