@@ -142,32 +142,32 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - The standard APT counts the value of each window's first bit. When that bit is 0 (one window in four at p = 0.75) it counts about 257 zeros, far below the cutoff, so the start-up test passed a source with a min-entropy of 0.415 at one start in four.
      - Serious
      - davtrng_health counts the ones of every window of 1024 raw bits and raises the APT alarm at 699 or more ones or 325 or fewer.
-     - Row health_tests (``benches/logic.py``, rtl/tb/davtrng_health_tb.sv): seeded sources at p = 0.75 and 0.25 each raise the APT alarm (alarm_cause 010) on the 1024th raw bit after calibration, and ready never rises. The planted fault health_apt_ones_only (an APT that alarms on too many ones only) is caught by the same row. RUN_LOGIC
+     - Row health_tests (``benches/logic.py``, rtl/tb/davtrng_health_tb.sv): seeded sources at p = 0.75 and 0.25 each raise the APT alarm (alarm_cause 010) on the 1024th raw bit after calibration, and ready never rises. The planted fault health_apt_ones_only (an APT that alarms on too many ones only) is caught by the same row. 0 failed checks in the CI of commit 8a7ffc4.
    * - H3
      - From xor_mode 01 to 10 the two synchronisers can resolve one FCLK cycle apart, so the word reads 00 for a cycle, and the decorrelator in mode 0 sends out a single raw bit when that cycle holds a strobe.
      - Serious
      - davtrng_xor takes a new mode only when the synchronised word has held for two successive FCLK cycles, and a change restarts the fold.
-     - Row xor_decorrelator (rtl/tb/davtrng_xor_tb.sv): the two bits changed one FCLK cycle apart, 01 to 10 and 10 to 01, at 28 phases each, with a fixed and with a drifting slow period, ten of the changes on a strobe cycle. A reference follows the passed raw bits and finds every one of the 1086 output bits the XOR of exactly 2^mode fresh bits and no single raw bit outside mode 0. RUN_LOGIC
+     - Row xor_decorrelator (rtl/tb/davtrng_xor_tb.sv): the two bits changed one FCLK cycle apart, 01 to 10 and 10 to 01, at 28 phases each, with a fixed and with a drifting slow period, ten of the changes on a strobe cycle. A reference follows the passed raw bits and finds every one of the 1086 output bits the XOR of exactly 2^mode fresh bits and no single raw bit outside mode 0. 0 failed checks in the CI of commit 8a7ffc4.
    * - H4
      - A slow clock that stops before calibration ends, or never starts, left the period counter at 4095 with nothing reading it, so neither ready nor alarm rose.
      - Serious
      - The saturation check of the noise monitor is armed from enable in every mode.
-     - Row health_tests: a slow clock that stops during the search raises the noise-monitor cause (alarm_cause 100) 4099 FCLK cycles after its last edge, and one that never starts 4098 cycles after enable, with bypass low and in bypass. RUN_LOGIC
+     - Row health_tests: a slow clock that stops during the search raises the noise-monitor cause (alarm_cause 100) 4099 FCLK cycles after its last edge, and one that never starts 4098 cycles after enable, with bypass low and in bypass. 0 failed checks in the CI of commit 8a7ffc4.
    * - H5
      - In bypass at code 0 and ss_hot a healthy window sums to about 462, so the window test would give a sticky false alarm within about 10 ms.
      - Serious
      - The window test runs only outside bypass, from the end of calibration. The datasheet states that bits in bypass are covered by the RCT, the APT and the saturation check only.
-     - Row health_tests: a dead source in bypass at code 0 (period sigma 0) raises no noise-monitor alarm. Over its 4096 bits the RCT and APT stay quiet too (longest run 3, 512 to 515 ones a window), as the review expected, and the datasheet states the coverage in bypass. RUN_LOGIC
+     - Row health_tests: a dead source in bypass at code 0 (period sigma 0) raises no noise-monitor alarm. Over its 4096 bits the RCT and APT stay quiet too (longest run 3, 512 to 515 ones a window), as the review expected, and the datasheet states the coverage in bypass. 0 failed checks in the CI of commit 8a7ffc4.
    * - H6
      - The first 1024 raw bits after calibration feed the start-up test, so a record of 2^17 raw bits counted from calibration holds only 65,024 XOR-2 output bits.
      - Moderate
      - The model bench counts its records from ready.
-     - ``benches/model.py`` records 2^18 raw bits passed after ready and 2^17 XOR-2 output bits, checks every output bit against the XOR of its raw pair, and fails a record that is short. RUN_MODEL
+     - ``benches/model.py`` records 2^18 raw bits passed after ready and 2^17 XOR-2 output bits, checks every output bit against the XOR of its raw pair, and fails a record that is short. The CI of commit 8a7ffc4 recorded both in full at the five corners.
    * - G5
      - With the noise collapsed to a tenth, ready rose at code 31 with a counted ratio of 0.81, because neither the search nor tracking had a floor at the trim ends.
      - Serious
      - davtrng_ctrl withholds ready at the end of the search when the settled code is 31 with a window sum below 578 (two fast periods), or 0 with a sum above 1155 (four). In tracking, a window that wants a step past an end code drops ready until a window no longer does.
-     - Row health_tests, three cases around the model: with a counted sigma of 100 ns the search ends at code 31 with a sum of 666, the first tracking window wants a step past 31 and drops ready, and ready never reaches the pin because the start-up test needs 1024 bits; with 500 ns the search ends at code 0 with a sum of 1563 and ready is withheld; with a dead source the search ends at code 31 with a sum of 29, ready is withheld, and the first tracking window raises the noise-monitor alarm. Row noise_collapse_alarm: the model's counted jitter cut to a tenth after its record raises the noise alarm, with ready falling, within COLLAPSE slow periods at the five corners (at most 518). RUN_BOTH
+     - Row health_tests, three cases around the model: with a counted sigma of 100 ns the search ends at code 31 with a sum of 666, the first tracking window wants a step past 31 and drops ready, and ready never reaches the pin because the start-up test needs 1024 bits; with 500 ns the search ends at code 0 with a sum of 1563 and ready is withheld; with a dead source the search ends at code 31 with a sum of 29, ready is withheld, and the first tracking window raises the noise-monitor alarm. Row noise_collapse_alarm: the model's counted jitter cut to a tenth after its record raises the noise alarm, with ready falling, within 286 to 295 slow periods at the five corners (at most 518). Both in the CI of commit 8a7ffc4.
    * - G6
      - flow/run.py read a slack of INF, which OpenSTA prints when no path is constrained, as a number, so such a report passed the slack rows.
      - Serious
@@ -176,10 +176,10 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
    * - G8
      - The model bench's planted fault shortened a trim mirror, which fails the FCLK table check of the block runs before the model runs, so no figure that the model computes was ever shown to catch a fault.
      - Moderate
-     - The planted fault down_ramp_up_slope makes the model's down ramp divide its voltage span by the up slope, which moves the model's mean slow period against the transistor oscillator. It replaces trim_bit3_short.
-     - Row model_period_agreement (at most 3 %) catches it: G8_FIGURE. The two slopes differ by only 2 % at ff_cold, so that corner moves by 1.4 % and the other four fail.
+     - The planted fault down_ramp_up_slope makes the model's down ramp divide its voltage span by the up slope, which moves the model's mean half periods and slow period. It replaces trim_bit3_short. The logic bench compares the model with its own equations (mean half periods, period sigma, FCLK period, duty and ones at codes 0, 16 and 31, on a parameter file with unequal slopes).
+     - Row model_equations (``model/tb/davtrng_macro_tb.sv``, at most 0 failed checks) catches it at every code, the mean high time 2355 ns against 3095 ns. On the block runs' parameters the model bench's row model_period_agreement also catches it, at 1.4 to 13.1 % over the five corners, four over the 3 % limit, in the fault run of the CI of commit aa3acb4. That fault run took 18 minutes, so CI now plants the fault against the cheaper row (doc/failures.rst).
    * - G9
      - The model's 2^17 raw bits at ss_hot failed block frequency (p = 0.0015), runs (p = 0.0004) and serial (p = 0.0088), with a lag-1 of +0.0098.
      - Serious
      - No change. Ten further seeds at ss_hot pass every test on today's parameters and on those of commit 4617012, whose seed 1 gives the failing record bit for bit. The deviation is present before any tracking step, and a copy of the model's random source gives uniform p-values over 1000 seeds, so the record is one draw of the noise (doc/failures.rst).
-     - ``make seeds`` on commit 9dff6fa (runs/ss_hot_seeds.md): least p-value 0.12, largest lag-1 0.0043 over seeds 1 to 11. The model bench prints the runs, block frequency and serial p-values of the raw and XOR-2 bits at every corner: RUN_G9.
+     - ``make seeds`` on commit 9dff6fa (runs/ss_hot_seeds.md): least p-value 0.12, largest lag-1 0.0043 over seeds 1 to 11. The model bench prints the runs, block frequency and serial p-values of the raw and XOR-2 bits at every corner: in the CI of commit 8a7ffc4 the least raw p-value is 0.019 (serial, ff_cold) and the least XOR-2 p-value 0.26.

@@ -82,3 +82,6 @@ Model
 
 Raw bits at ss_hot failing three SP 800-22 tests
    In the model bench of commit 4617012 the 2^17 raw bits at ss_hot failed block frequency over 128-bit blocks (p = 0.0015), runs (p = 0.0004) and serial over 3-bit patterns (p = 0.0088), with a lag-1 autocorrelation of +0.0098, while the other corners passed. A rerun of that commit at ss_hot gave the same record, and ten further seeds on its parameters passed every test, as did seed 1 and ten further seeds on the parameters of commit 9dff6fa (`make seeds`). The deviation was already present over the first 59138 bits, before any tracking step, and a Python copy of the model's splitmix64 and Box-Muller source, driving the same phase arithmetic, gave uniform p-values over 1000 seeds. The failing record is therefore one draw of the noise, and nothing was changed. The model bench now prints the runs, block frequency and serial p-values of the raw and XOR-2 bits at every corner. runs/ss_hot_seeds.md holds the tables and the commands.
+
+Model fault making the CI 40 minutes long
+   With the health tests and the decorrelator in place, the clean-clone CI of commit aa3acb4 passed whole but took 40 min 6 s against an aim of 30. Its planted model fault (down_ramp_up_slope) was caught by the model bench's period row, which a fault reruns at all five corners. signoff runs each fault with one core after the rows, so the five model benches (block runs and 2^18 bits in Icarus, 4 to 7 minutes each) ran two at a time for 18 minutes while the other cores stood idle. The same fault is now caught by a check of the model against its own equations in the logic bench (mean half periods, period sigma, FCLK period and duty at codes 0, 16 and 31, 3 s of Icarus), and the model bench's period row still shows it on the block runs' parameters (1.4 to 13.1 % over the five corners in that CI's fault run, four corners over the 3 % limit).

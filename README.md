@@ -61,7 +61,7 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Worst FCLK error of codes 1, 2, 4 and 8 in bypass and code 16 in the first calibration trial, each against the fast oscillator at the same code, transistors and logic at tt | at most 3 | 0.1858 | % | tt | 0.1858 | 0.1858 | met on the schematic |
 | FCLK of the 32 trim codes rising with code in the model's block runs, transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.96 fast periods and reaches ready 5.6 to 7.4 ms after enable (doc/datasheet.md has the settled codes). The supply current at code 31 and tt is 0.2426 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.1586 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed logic has 540 cells (5,405 um² of standard cells). The bench sources of the jitter, fast and model benches changed in this run (runs/bench_sources.md has the figures before and after).
+Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.95 fast periods, ends calibration 5.6 to 7.4 ms after enable, and raises ready after the start-up test, 10.1 to 13.2 ms after enable (doc/datasheet.md has the settled codes). Its first 2^17 raw bits after ready give min-entropy estimates of at least 0.985 (most common value) and 0.994 (Markov) per bit, and the 2^17 XOR-2 output bits of the same run a ones fraction of 0.4991 to 0.5015 and a lag-1 magnitude of at most 0.0031. The SP 800-22 p-values that the model bench prints (runs, block frequency and serial) lie between 0.019 and 0.998 for the raw bits and between 0.26 and 0.98 for the XOR-2 bits at the five corners. With the counted jitter cut to a tenth after the record, the noise alarm rose 286 to 295 slow periods later. The supply current at code 31 and tt is 0.3734 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.2894 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed davtrng_logic has 816 cells (8,106.5 um² of standard cells), with 0.751 ns of setup slack and 0.096 ns of hold slack.
 
 ## Curves
 
@@ -88,6 +88,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make` | Netlists the cells, compiles the logic and runs the whole circuit at tt in bypass at code 0, then prints the bits it strobed |
 | `make layout` | Draws the noise amplifier core with Magic and writes build/layout/noise_amp.gds |
 | `make drift` | Calibrates the model at -40 C and 1.62 V and moves it to 125 C and 1.98 V, and the other way, at the tt, ss and ff corners (about 20 CPU minutes a corner, not in CI) |
+| `make seeds` | Runs the model bench at ss_hot (SEEDS_CORNER) and its testbench at ten further noise seeds, printing the SP 800-22 p-values, lag-1 and ones fraction of each (about 15 CPU minutes, not in CI) |
 | `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the calibration testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` (or none) |
 
 `signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` creates a venv under build/venv (installing python3-venv if the system lacks it), installs the Python packages there, puts it first on PATH and runs `make test` on a clean build; it passes with an empty HOME and with a Debian python3 that refuses installs into the system. For runs by hand, `python3 -m venv build/venv && build/venv/bin/pip install numpy scipy pytest matplotlib` and `build/venv/bin` first on PATH do the same.
@@ -119,7 +120,7 @@ After enable rises the charge pump ramps Cint from vss, and the first rising SCL
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
-With bypass low the logic calibrates the ring against the counted jitter. It runs a binary search from the MSB, starting at code 16. For each trial code it discards two slow periods, counts FCLK cycles in each of the next 257 slow periods, and sums the magnitudes of the 256 differences between successive counts. For independent Gaussian periods that sum is 1.128 times 256 times the period sigma in fast periods, so the trial bit is kept when the sum is at most 866 (three fast periods). A higher code runs the ring faster and raises the sum. The period counter is 12 bits and the sum 16 bits, both saturating. Ready rises after the LSB's trial, 1297 slow periods after enable (about 6.5 ms at tt).
+With bypass low the logic calibrates the ring against the counted jitter. It runs a binary search from the MSB, starting at code 16. For each trial code it discards two slow periods, counts FCLK cycles in each of the next 257 slow periods, and sums the magnitudes of the 256 differences between successive counts. For independent Gaussian periods that sum is 1.128 times 256 times the period sigma in fast periods, so the trial bit is kept when the sum is at most 866 (three fast periods). A higher code runs the ring faster and raises the sum. The period counter is 12 bits and the sum 16 bits, both saturating. Calibration ends after the LSB's trial, 1297 slow periods after enable (about 6.4 ms at tt), and ready rises when the start-up test of the health tests has passed over the next 1024 raw bits (11.4 ms after enable at tt in the model).
 
 After ready the estimate keeps running over each following 256 differences, and trim steps by one code whenever the sum leaves 722 to 1011 (2.5 and 3.5 fast periods, rounded to the nearest cycle), with two periods discarded after each step. Strobes go on while trim steps. This keeps the ratio inside 2 to 4 when a die calibrated at one temperature and supply moves to the other end of the range, because the counted jitter and the starved ring move by different amounts. The difference of successive counts is formed without a subtractor (a second counter loaded with the last count counts down through the next period), and each magnitude is added four bits a cycle so that no carry runs further than four bits in the 8 ns cycle.
 
@@ -147,6 +148,7 @@ These runs are not part of CI, and their configurations are in `runs/`. The cros
 | Restart after 10 us of enable low, ff_hot | `signoff sim runs/slow.toml slow_restart --corner ff_hot --samples 0` (commit 591c4a2) | first edge 9.26 us after enable, first three periods 4.06, 4.36 and 4.23 us |
 | Calibration moved across temperature and supply on one die | `make drift` (`signoff sim runs/drift.toml model --samples 0`, commit 0673b6c, FCLK over ten periods a code) | cold to hot: ratio 2.85, 2.72 after the move, 2.91 after tracking (tt); 2.99, 3.13, 2.92 (ss); 2.97, 2.43, 2.87 (ff). Hot to cold: 2.96, 3.02, 3.01 (tt); 2.91, 2.74, 2.88 (ss); 2.97, 3.27, 2.92 (ff). Every case inside 2 to 4, trim moved by at most two codes; 18 to 22 CPU minutes of block runs a corner |
 | Lag-1 autocorrelation of the model's bits at ss_hot against the seed | the CI run's ss_hot model testbench rerun with `+seed=2` and `+seed=3` (commit c172ab9) | -0.0008 and -0.0027 against 0.0098 with seed 1, so the stretch figure at ss_hot sits within the sampling spread of 2^17 bits (sigma 0.0028); ones fraction 0.4967 and 0.5007 |
+| SP 800-22 tests of the model's bits at ss_hot over eleven seeds | `make seeds` on commit 9dff6fa, and the bench of commit 4617012 rerun at ss_hot (runs/ss_hot_seeds.md) | every seed passes runs, block frequency and serial at the 0.01 level (least p-value 0.12, largest lag-1 0.0043); the review's failing record is seed 1 on the parameters of 4617012, reproduced bit for bit, and ten further seeds on those parameters pass, so it is one draw of the noise (doc/failures.rst) |
 
 The jitter transients at the crossings still used trapezoidal steps, under which the transistor hold flops can lose their state (doc/failures.rst), so the crossing figures of fs and slope carry an error of a few percent. The earlier counted-period runs (commits 383deeb and 9c109f1) had the same fault and are replaced by the run above. There the noise record integrated over each period's own ramps gives 238.6 and 192.4 ns, within 0.1 % of the spectrum's period_sigma_ns, so the seed's sampling spread is not what separates them. The counted period follows the record with a gain of 1.010 to 1.014, because the ramp current varies by 12 to 15 % along each ramp with vint (the output conductance of the pump and the OTA on Cint), so a charge left on Cint turns into time with a weight that the constant-slope spectrum leaves out. The residual, 11 to 12 ns, adds 0.1 % in quadrature and is uncorrelated from one period to the next, and the counted periods carry no more lag-1 correlation than the record itself, so the Cc/Rb coupling carries no noise across periods. A transient holds no device noise, so comparator delay noise cannot enter this comparison. The model that draws its period noise from period_sigma_ns therefore reads the counted period 1.1 to 1.7 % low. The ideal hold flops of that run stand between two of the IP's blocks, which the specification does not allow; with the transistor flops the tt figure is the same (241.4 against 238.7 ns), and at ff_cold the run at the 1 ns cap that they need gives 195.4 against 192.2 ns (+1.7 %), as the ideal flops did. The FCLK sweep over the 32 codes (`signoff sim runs/fast.toml sweep`) was last run on commit 591c4a2 and rose monotonically at tt, ss_cold and ff_hot.
 

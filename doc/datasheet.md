@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it:
 - **model**: the real-number model of the analog macro running the calibration RTL, with its parameters taken from block runs on transistors at the same corner;
 - **flow**: the control logic after the stock OpenROAD flow on sky130_fd_sc_hd.
 
-Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit 56193a2 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
+Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit 8a7ffc4 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
 
 ## Block diagram
 
@@ -87,22 +87,28 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | FCLK duty cycle under mismatch | code 31, 30 samples at tt, ss_cold and ff_hot | 49.823 |  | 50.106 | % | schematic |
 | FCLK of the ring driven by the logic against the fast oscillator, worst of codes 1, 2, 4 and 8 in bypass and 16 in the first calibration trial | tt |  | 0.19 |  | % | schematic with the logic |
 | **Whole circuit** | | | | | | |
-| Supply current, analog and logic | code 31, tt, FCLK 33.57 MHz (specification: at most 0.6 mA) |  | 0.243 |  | mA | schematic and flow |
+| Supply current, analog and logic | code 31, tt, FCLK 33.57 MHz (specification: at most 0.6 mA) |  | 0.373 |  | mA | schematic and flow |
 | Analog supply current | code 31, tt |  | 0.084 |  | mA | schematic |
 | Analog supply current | code 0, tt, ss_cold and ff_hot | 0.056 | 0.061 | 0.072 | mA | schematic |
-| Supply current, analog and logic | code 0, tt, ss_cold and ff_hot | 0.086 | 0.097 | 0.099 | mA | schematic and flow |
-| Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.286 |  | mW | flow |
+| Supply current, analog and logic | code 0, tt, ss_cold and ff_hot | 0.111 | 0.128 | 0.128 | mA | schematic and flow |
+| Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.522 |  | mW | flow |
 | Slow edges after ready strobing exactly one correct bit | bypass code 0, eight scored edges, tt, ss_cold and ff_hot | 1 | 1 | 1 |  | schematic with the logic |
 | Raw bits unequal to FCLK just before their slow edge | bypass code 0, 10 to 11 scored edges, tt, ss_cold and ff_hot | 0 | 0 | 0 |  | schematic with the logic |
 | **Calibration** | | | | | | |
-| Counted jitter over FCLK period after calibration | 2^17 bits after ready, five corners (specification: 2 to 4) | 2.893 | 2.963 | 2.963 |  | model |
-| Ones fraction of the raw bits | 2^17 bits after ready (specification: 0.49 to 0.51) | 0.4981 | 0.4995 | 0.5001 |  | model |
-| Lag-1 autocorrelation magnitude of the raw bits | 2^17 bits after ready (stretch goal: at most 0.01) | 0.0001 | 0.0044 | 0.0044 |  | model |
-| Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.22 | 0.26 | 0.38 | % | model |
-| Enable to ready, calibrating | bypass low, five corners | 5.63 | 6.36 | 7.36 | ms | model |
+| Counted jitter over FCLK period after calibration | 2^18 slow periods after ready, five corners (specification: 2 to 4) | 2.889 | 2.934 | 2.954 |  | model |
+| Ones fraction of the raw bits | first 2^17 raw bits after ready (specification: 0.49 to 0.51) | 0.4985 | 0.4993 | 0.5002 |  | model |
+| Lag-1 autocorrelation magnitude of the raw bits | first 2^17 raw bits after ready (stretch goal: at most 0.01) | 0.0000 | 0.0044 | 0.0044 |  | model |
+| Most-common-value min-entropy estimate (SP 800-90B, 6.3.1) | first 2^17 raw bits after ready (at least 0.8) | 0.985 | 0.988 | 0.989 | bit per raw bit | model |
+| Markov min-entropy estimate (SP 800-90B, 6.3.3) | first 2^17 raw bits after ready (at least 0.8) | 0.994 | 0.994 | 0.999 | bit per raw bit | model |
+| Ones fraction of the output bits in XOR-2 | 2^17 output bits after ready (at least 0.49, at most 0.51) | 0.4991 | 0.5007 | 0.5015 |  | model |
+| Lag-1 autocorrelation magnitude of the output bits in XOR-2 | 2^17 output bits after ready (at most 0.01) | 0.0008 | 0.0008 | 0.0031 |  | model |
+| Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.23 | 0.27 | 0.39 | % | model |
+| Enable to the end of calibration | bypass low, five corners | 5.63 | 6.36 | 7.36 | ms | model |
+| Enable to ready, after the start-up test | bypass low, five corners | 10.07 | 11.38 | 13.16 | ms | model |
+| Slow periods from a collapse of the counted jitter to a tenth until the noise alarm | after the record, five corners (at most 518) | 286 | 295 | 295 |  | model |
 | **Control logic** | | | | | | |
-| Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.461 |  |  | ns | flow |
-| Hold slack | the same corners, 5 % derate | 0.098 |  |  | ns | flow |
+| Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.751 |  |  | ns | flow |
+| Hold slack | the same corners, 5 % derate | 0.096 |  |  | ns | flow |
 
 ## Timing
 
@@ -112,7 +118,8 @@ The macro starts when enable rises. The charge pump ramps Cint from vss and the 
 |---|---|---|---|---|---|
 | Enable to first rising SCLK edge | 9.36 | 11.04 | 13.18 | us | schematic |
 | Enable to ready, bypass high (four SCLK edges) | 22.7 | 26.1 | 30.7 | us | schematic with the logic, tt, ss_cold and ff_hot |
-| Enable to ready, calibrating (1297 SCLK periods) | 5.63 | 6.36 | 7.36 | ms | model |
+| Enable to the end of calibration (1297 SCLK periods) | 5.63 | 6.36 | 7.36 | ms | model |
+| Enable to ready, calibrating (1297 SCLK periods and the start-up test of 1024 raw bits) | 10.07 | 11.38 | 13.16 | ms | model |
 | Rising SCLK edge to strobe | 2 | | 3 | FCLK cycles | RTL |
 | Strobe width | 1 | 1 | 1 | FCLK cycles | RTL |
 
@@ -122,15 +129,15 @@ During calibration the logic tries codes 16, then 8 or 24, and so on down to the
 
 ## Settled trim code
 
-The search ends with the ring at the highest code whose window sum stays at or below three fast periods, and tracking then moves it to keep the window estimate between 2.5 and 3.5. The table gives, for each corner, the code at ready and at the end of the 2^17-bit record, and the ratio that the record counts.
+The search ends with the ring at the highest code whose window sum stays at or below three fast periods, and tracking then moves it to keep the window estimate between 2.5 and 3.5. The table gives, for each corner, the code at ready and at the end of the record of 2^18 slow periods after it, the ratio that the record counts, and the times of the end of calibration and of ready after enable.
 
-| Corner | Trim at ready | Trim at the end | Trim steps after ready | Mean FCLK over the record (MHz) | Counted period sigma (ns) | Ratio | Enable to ready (ms) |
-|---|---|---|---|---|---|---|---|
-| tt | 5 | 5 | 6 | 12.39 | 239.2 | 2.963 | 6.36 |
-| ss_cold | 8 | 8 | 4 | 10.75 | 274.3 | 2.948 | 7.36 |
-| ff_hot | 9 | 8 | 3 | 14.53 | 199.2 | 2.893 | 5.63 |
-| ss_hot | 6 | 7 | 7 | 10.61 | 275.7 | 2.925 | 7.11 |
-| ff_cold | 8 | 8 | 6 | 15.26 | 192.5 | 2.938 | 5.70 |
+| Corner | Trim at ready | Trim at the end | Trim steps after ready | Mean FCLK over the record (MHz) | Counted period sigma (ns) | Ratio | End of calibration (ms) | Ready (ms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 5 | 12 | 12.29 | 238.8 | 2.934 | 6.36 | 11.38 |
+| ss_cold | 8 | 8 | 10 | 10.68 | 273.9 | 2.924 | 7.36 | 13.16 |
+| ff_hot | 9 | 8 | 9 | 14.53 | 198.9 | 2.889 | 5.63 | 10.07 |
+| ss_hot | 6 | 6 | 12 | 10.64 | 275.4 | 2.929 | 7.11 | 12.72 |
+| ff_cold | 8 | 7 | 9 | 15.37 | 192.2 | 2.954 | 5.70 | 10.20 |
 
 Note that the model draws its period noise from the counted period sigma of the .noise spectrum. A seeded-noise transient of the transistor slow oscillator on the extracted core counts 1.1 % more at tt and 1.7 % more at ff_cold (README, recorded runs), because the ramp current varies along each ramp, so the ratio on silicon is expected that much above the model's.
 
@@ -153,6 +160,19 @@ In bypass, which is a test mode, ready rises after four SCLK edges without the s
 
 Calibration also guards the ends of the trim range. When the search ends at code 31 with a window sum below 578 (two fast periods), or at code 0 with a sum above 1155 (four), ready is withheld. In tracking, a window that wants a step past code 0 or 31 drops ready until a later window does not, and the start-up test then runs again.
 
+The logic bench (`benches/logic.py`, Icarus, with the real-number model where a jittered slow clock is needed) and the model bench show the tests at work.
+
+| Case | Result | Source |
+|---|---|---|
+| Source with a ones probability of 0.75, or of 0.25 | APT alarm on the 1024th raw bit after calibration, ready never rises | logic bench |
+| Source stuck at 0 from enable, or at 1 after ready | RCT alarm on the 51st identical raw bit | logic bench |
+| SCLK stopping during the search, or never starting (also in bypass) | noise-monitor alarm 4099 FCLK cycles after the last edge, or 4098 after enable | logic bench |
+| Dead noise source in bypass at code 0 | no alarm, as the window test is off (longest run 3, 512 to 515 ones a window) | logic bench |
+| Counted jitter near 100 ns, search ending at code 31 with a sum of 666 | ready dropped by the first tracking window, never on the pin | logic bench |
+| Counted jitter near 500 ns, search ending at code 0 with a sum of 1563 | ready withheld | logic bench |
+| Counted jitter cut to a tenth after the record | noise-monitor alarm after 286 to 295 slow periods, ready falling | model, five corners |
+| Healthy source, 2^20 raw bits at ones probabilities of 0.503 and 0.498 | no alarm | logic bench, health tests alone |
+
 xor_mode selects how many raw bits make one output bit.
 
 | xor_mode | Output bit | Output rate |
@@ -169,10 +189,10 @@ Each bit of xor_mode passes a two-flop synchroniser, and a new value is taken on
 | Part | Area | Power | Source |
 |---|---|---|---|
 | Noise amplifier core (drawn) | 162.9 by 215.3 um, 35,041 um2 | part of the analog supply current | layout |
-| Control logic | 540 cells, 5,405 um2 of standard cells | 0.286 mW at tt and FCLK 33.7 MHz | flow |
-| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW); with the logic at FCLK 33.57 MHz, 0.243 mA | schematic and flow |
+| Logic (davtrng_logic) | 816 cells, 8,107 um2 of standard cells | 0.522 mW at tt and FCLK 33.7 MHz | flow |
+| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW); with the logic at FCLK 33.57 MHz, 0.373 mA | schematic and flow |
 
-The logic is far above the plan's budget of about 150 cells, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
+The calibration logic alone took 540 cells, far above the first plan's budget of about 150, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The health tests and the decorrelator add 276 cells, so the logic stays inside the later budget of about 900 cells and 10,000 um2. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
 
 ## Curves
 
@@ -196,7 +216,7 @@ The search tries five codes from 16 down, each over 259 SCLK periods, then track
 
 ![Raw bits](plots/raw_bits.png)
 
-The ones fraction of 2^17 bits after calibration at each corner, and the autocorrelation at tt for lags 1 to 16 against three sampling sigmas (dotted).
+The ones fraction at each corner of the first 2^17 raw bits after ready and of the 2^17 XOR-2 output bits of the same run, and the autocorrelation of the raw bits at tt for lags 1 to 16 against three sampling sigmas (dotted).
 
 ![Drawn noise amplifier core](plots/noise_amp_layout.png)
 
