@@ -112,7 +112,7 @@ def trajectory(run, out, label):
     for level, style in ((3.0, "-"), (2.5, ":"), (3.5, ":")):
         bottom.axhline(level, color="grey", linestyle=style, linewidth=0.8)
     bottom.set_ylabel("window estimate (fast periods)")
-    bottom.set_xlabel("time after enable (ms), search up to ready, then tracking")
+    bottom.set_xlabel("time after enable (ms), search, then tracking")
     bottom.set_xscale("log")
     bottom.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -128,7 +128,7 @@ def bit_statistics(run, out, label):
         # the raw rows take the first 2^17 of the run's 2^18 passed raw bits
         record = bits.read_bit_record(run / "model" / corner / "model_bits.txt")[:RAW_BITS]
         ones.append(bits.ones_fraction(record))
-        xor_ones.append(bits.ones_fraction(bits.read_bit_record(run / "model" / corner / "model_output_bits.txt")))
+        xor_ones.append(bits.ones_fraction(bits.read_bit_record(run / "model" / corner / "model_output_bits.txt", "output")))
         if corner == "tt":
             signed = record.astype(float) - record.mean()
             lags = np.arange(1, 17)

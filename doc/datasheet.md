@@ -212,7 +212,7 @@ FCLK rises with code at every corner, from the model bench's block runs of the r
 
 ![Calibration and tracking at tt](plots/calibration_tt.png)
 
-The search tries five codes from 16 down, each over 259 SCLK periods, then tracking keeps the window estimate inside 2.5 to 3.5 fast periods. Each dot is one window's estimate (sum over 1.128 times 256).
+The search tries five codes from 16 down, each over 259 SCLK periods, then tracking keeps the window estimate inside 2.5 to 3.5 fast periods. Each dot is one window's estimate (sum over 1.128 times 256). The last window, near 0.7, follows the cut of the counted jitter to a tenth at the end of the run, which raises the noise alarm.
 
 ![Raw bits](plots/raw_bits.png)
 

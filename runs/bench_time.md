@@ -220,3 +220,28 @@ The clean-clone `.ci/run` of commit 56193a2 (shared/ beside it, an empty HOME, n
 | logic, tia_loop, hyst_loop | 11 | 0.1 min | 5 s |
 
 No run came near 20 minutes. Against the CI of commit c172ab9 (428.9 CPU minutes and 79 min 56 s with other runs beside it, about 286 CPU minutes without them), the jitter and slow benches fell from about 264 to 79 minutes with the clock gate and the 2 ns cap, and the three faults from about 36 to 5 minutes, because the model bench stops before its Icarus run when the FCLK table falls. The clean-clone CI of commit 015bcb1, which changes no bench's figures (two helpers moved into meas/ and a shared test fixture), printed the same table and took 28 min 39 s and 176.6 CPU minutes (10,481.3 s user and 116.8 s system), with its longest run at 924 s; the spread between the two runs is that of the machine. A 2-core machine would need about 85 to 90 minutes. Both aims (30 minutes and 200 CPU minutes) are met, and ci_time has left `signoff/pending`.
+
+## Third round: the health tests and the decorrelator
+
+The logic became davtrng_logic (calibration, health tests, XOR decorrelator), the model bench runs it in XOR-2 over 2^18 raw bits counted from ready and then cuts the counted jitter to a tenth, and the logic bench gained five testbenches. The model testbench alone on the tt parameters took 42.4 s of Icarus before and 106.5 s after, about 42 s of it for the doubled record and 20 s for the larger logic, the start-up test and the collapse (figures from single runs beside other work).
+
+The first clean-clone CI with these changes, of commit aa3acb4, passed whole but took 40 min 6 s and 182.5 CPU minutes (10,830.4 s user and 119.7 s system). Its rows took 21.5 minutes. Its planted model fault then reran the model bench at the five corners, and signoff runs a fault with one core, so the five benches of 4 to 7 minutes each ran two at a time from 05:28 to 05:46 while the other cores stood idle. The fault is now caught by the model's check against its own equations in the logic bench (3 s of Icarus), and the faults took 74 s in the next CI.
+
+### Clean-clone CI of commit 8a7ffc4
+
+The clean-clone `.ci/run` of commit 8a7ffc4 (shared/ beside it, an empty HOME, nothing else running) took 23 min 51 s of wall time and 169.0 CPU minutes (10,027.0 s user and 115.5 s system). Every figure equals that of the CI of commit aa3acb4, apart from the new count of the model check.
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 39.3 min | 861 s (tt) |
+| top, code 31 (tt) | 1 | 13.4 min | 804 s |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), 2 ns cap | 65 | 62.3 min | 66 s |
+| slow (5 corners, 30 samples at ss_hot), 2 ns cap | 35 | 20.5 min | 40 s |
+| model (5 corners), 2^18 raw bits in XOR-2 | 5 | 23.8 min | 301 s |
+| fast (codes 0 and 31 at 5 corners, 90 samples at code 31) | 100 | 9.8 min | 12 s |
+| trim_order (tt) | 1 | 2.2 min | 130 s |
+| flow on davtrng_logic (two cores) | 1 | 2.6 min | 154 s |
+| logic (six testbenches), tia_loop, hyst_loop | 11 | 0.8 min | 49 s |
+| faults: miller_cap_small (tia_loop, 5 corners), search_keeps_wrong_side, health_rct_cutoff_52, health_apt_ones_only, down_ramp_up_slope (logic each) | 9 | 3.9 min | 70 s |
+
+No run came near 20 minutes.
