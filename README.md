@@ -176,7 +176,7 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 | trim_order (tt): top with bypass low through five trim codes to 9.9 us, the fast deck at the same codes beside it | 1 | 130 s | 2.2 |
 | flow (no corners): stock ORFS on two cores on davtrng_logic, then OpenSTA at four corners | 1 | 154 s wall | 2.6 |
 | logic (no corners): six testbenches of the logic and the model in Icarus, with tia_loop and hyst_loop | 11 | 49 s for logic, under 2 s for the others | 0.9 |
-| faults: the Miller capacitor at five corners (tia_loop), the search, two health-test faults and the model fault (logic bench each) | 9 | about 54 s for each logic bench | 3.9 |
+| faults: the Miller capacitor at five corners (tia_loop), the search, two health-test faults and the model fault (logic bench each) | 9 | about 54 s for each logic bench | 4.0 |
 | the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the calibration testbench | | | not timed apart |
 
 The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit 8a7ffc4, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 23 min 51 s of wall time and 169.0 CPU minutes (`/usr/bin/time -v`: 10,027.0 s user and 115.5 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 861 s (the top run at tt and code 0); a 2-core machine would need about 85 minutes. The rows took 1332 s and the planted faults 74 s. The clean-clone CI of commit aa3acb4 before it, with the same figures in every row, took 40 min 6 s and 182.5 CPU minutes, because its model fault reran the model bench at five corners on one core after the rows for 18 minutes (doc/failures.rst). The earlier CIs of commits 56193a2 (26 min 49 s, 168.2 CPU minutes) and 015bcb1 (28 min 39 s, 176.6 CPU minutes) ran the calibration logic alone, without the health tests, the decorrelator and their benches. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md).

@@ -242,6 +242,6 @@ The clean-clone `.ci/run` of commit 8a7ffc4 (shared/ beside it, an empty HOME, n
 | trim_order (tt) | 1 | 2.2 min | 130 s |
 | flow on davtrng_logic (two cores) | 1 | 2.6 min | 154 s |
 | logic (six testbenches), tia_loop, hyst_loop | 11 | 0.8 min | 49 s |
-| faults: miller_cap_small (tia_loop, 5 corners), search_keeps_wrong_side, health_rct_cutoff_52, health_apt_ones_only, down_ramp_up_slope (logic each) | 9 | 3.9 min | 70 s |
+| faults: miller_cap_small (tia_loop, 5 corners), search_keeps_wrong_side, health_rct_cutoff_52, health_apt_ones_only, down_ramp_up_slope (logic each) | 9 | 4.0 min | 70 s |
 
 No run came near 20 minutes.
