@@ -27,7 +27,7 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 8a7ffc4, with shared/ beside it, an empty HOME and nothing else on the machine. It took 23 min 51 s and 169.0 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all five planted faults were caught (the Miller capacitor, the search's comparison, an RCT cutoff of 52, an APT that counts ones only, and the model's down ramp on the up slope). signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
-The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". The model rows come from the real-number model running the calibration RTL, with its parameters from block runs of the schematics at the same corner, and signoff labels them "on the schematic" too. The logic and flow rows come from Icarus and from the routed logic.
+The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". The model rows come from the real-number model running the logic RTL (davtrng_logic), with its parameters from block runs of the schematics at the same corner, and signoff labels them "on the schematic" too. The logic and flow rows come from Icarus and from the routed logic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

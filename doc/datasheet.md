@@ -8,8 +8,8 @@ Every figure below names its source and the run that made it:
 
 - **extracted**: transistors, with the drawn noise amplifier simulated from its extraction (capacitance only), the other cells as schematics with estimated wire loads;
 - **schematic**: transistors, every cell as a schematic with estimated wire loads;
-- **model**: the real-number model of the analog macro running the calibration RTL, with its parameters taken from block runs on transistors at the same corner;
-- **flow**: the control logic after the stock OpenROAD flow on sky130_fd_sc_hd.
+- **model**: the real-number model of the analog macro running the logic RTL (davtrng_logic), with its parameters taken from block runs on transistors at the same corner;
+- **flow**: the logic (davtrng_logic) after the stock OpenROAD flow on sky130_fd_sc_hd.
 
 Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit 8a7ffc4 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
 
