@@ -57,7 +57,7 @@ pytest:
 # Run the control logic testbench in Icarus
 logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/davtrng_ctrl_tb.vvp rtl/davtrng_ctrl.sv rtl/tb/davtrng_ctrl_tb.sv
+	iverilog -g2012 -Wall -o build/logic/davtrng_ctrl_tb.vvp $(LOGIC_SOURCES) rtl/tb/davtrng_ctrl_tb.sv
 	vvp -n build/logic/davtrng_ctrl_tb.vvp
 
 # Calibrate the model at one end of the temperature and supply range and move

@@ -14,13 +14,14 @@ CASES = (f"+cases={ROOT / 'tests' / 'cases'}",)
 
 # Each testbench with its sources, plusargs, the figure that counts its failed
 # checks besides failures, and the extra counts of its summary line. The
-# control testbench keeps the SCLK sweep and the reset test on synthetic
-# clocks, the logic and health testbenches run the logic around the model, the
-# healthy-source testbench drives the health tests alone with synthetic takes,
-# the decorrelator testbench runs the logic in bypass on synthetic clocks, and
-# the model testbench compares the real-number model with its own equations.
+# control testbench keeps the SCLK sweep, the bypass changes and the reset
+# test on synthetic clocks, the logic and health testbenches run the logic
+# around the model, the healthy-source testbench drives the health tests alone
+# with synthetic takes, the decorrelator testbench runs the logic in bypass on
+# synthetic clocks, and the model testbench compares the real-number model
+# with its own equations.
 BENCHES = (
-    ("davtrng_ctrl_tb", ("rtl/davtrng_ctrl.sv", "rtl/tb/davtrng_ctrl_tb.sv"), (), None, ()),
+    ("davtrng_ctrl_tb", LOGIC + ("rtl/tb/davtrng_ctrl_tb.sv",), (), None, ()),
     ("davtrng_logic_tb", LOGIC + ("model/davtrng_macro.sv", "rtl/tb/davtrng_logic_tb.sv"), CASES, None, ()),
     ("davtrng_health_tb", LOGIC + ("model/davtrng_macro.sv", "rtl/tb/davtrng_health_tb.sv"), CASES,
      "health_failures", ()),

@@ -9,8 +9,6 @@ module davtrng_ctrl (
     input  logic       raw,
     input  logic       bypass,
     input  logic [4:0] bypass_trim,
-    output logic       bit_out,
-    output logic       strobe,
     output logic       ready,
     output logic [4:0] trim,
     output logic       reset_n,
@@ -64,7 +62,7 @@ module davtrng_ctrl (
     logic        step_up;
     logic        past_end;
     logic [4:0]  probe;
-    logic [4:0]  settled;
+    logic [4:0]  kept;
 
     // Assert reset at once, release it on FCLK. bypass is synchronised in
     // the same block, so that its level has settled when reset is released.
@@ -102,11 +100,15 @@ module davtrng_ctrl (
     assign step_down = sum > TRACK_HIGH && trim != 5'd0;
     assign step_up = sum < TRACK_LOW && trim != 5'd31;
     assign past_end = (sum > TRACK_HIGH && trim == 5'd0) || (sum < TRACK_LOW && trim == 5'd31);
-    assign settled = (sum > SEARCH_LIMIT) ? trim & ~probe : trim;
-    assign take = slow_edge & ready & ~restart;
+    assign kept = (sum > SEARCH_LIMIT) ? trim & ~probe : trim;
     assign tracking = phase == TRACK;
     assign settling = phase == SETTLE;
     assign saturated = count == 12'hfff;
+
+    // Take raw on the edge cycle. It left the sampler one clock-to-output
+    // delay after SCLK, so it has been stable for the two synchroniser cycles
+    // and a synchroniser of its own would sometimes catch the old bit.
+    assign take = slow_edge & ready & ~restart;
 
     // Count FCLK cycles in each slow period. gap is loaded with the last
     // count and counts down with the next, so it ends the period holding
@@ -189,14 +191,14 @@ module davtrng_ctrl (
                 else                                sum <= {digit_sum[3:0], sum[15:4]};
             end
 
-            // Keep or clear the trial bit, then try the next one
+            // Keep or clear the trial bit, then try the next one. After the
+            // LSB the kept code is the settled one.
             if (decide && phase == SEARCH) begin
-                if (sum > SEARCH_LIMIT) trim <= (trim & ~probe) | (probe >> 1);
-                else                    trim <= trim | (probe >> 1);
+                trim  <= kept | (probe >> 1);
                 probe <= probe >> 1;
                 if (probe[0]) begin
                     phase <= TRACK;
-                    ready <= !((settled == 5'd31 && sum < FLOOR_LOW) || (settled == 5'd0 && sum > FLOOR_HIGH));
+                    ready <= !((kept == 5'd31 && sum < FLOOR_LOW) || (kept == 5'd0 && sum > FLOOR_HIGH));
                 end
             end
 
@@ -215,19 +217,6 @@ module davtrng_ctrl (
                 if (phase == SEARCH || step_down || step_up) edge_index <= '0;
                 else                                         edge_index <= FIRST_DIFFERENCE;
             end
-        end
-    end
-
-    // Take raw on the edge cycle. It left the sampler one clock-to-output
-    // delay after SCLK, so it has been stable for the two synchroniser cycles
-    // and a synchroniser of its own would sometimes catch the old bit.
-    always_ff @(posedge fclk or negedge rst_n) begin
-        if (!rst_n) begin
-            bit_out <= 1'b0;
-            strobe  <= 1'b0;
-        end else begin
-            strobe <= take;
-            if (take) bit_out <= raw;
         end
     end
 

@@ -33,7 +33,7 @@ module davtrng_logic (
 
     davtrng_ctrl ctrl (
         .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(bypass), .bypass_trim(bypass_trim),
-        .bit_out(), .strobe(), .ready(calibrated), .trim(trim), .reset_n(reset_n), .take(take),
+        .ready(calibrated), .trim(trim), .reset_n(reset_n), .take(take),
         .decide(decide), .sum(sum), .tracking(tracking), .settling(settling), .saturated(saturated)
     );
 

@@ -1,4 +1,4 @@
-// davtrng_ctrl testbench
+// davtrng synchroniser and bypass testbench
 
 `timescale 1ns / 1ps
 
@@ -18,6 +18,8 @@ module davtrng_ctrl_tb;
     logic       strobe;
     logic       ready;
     logic [4:0] trim;
+    logic       alarm;
+    logic [2:0] alarm_cause;
 
     int checks = 0;
     int failures = 0;
@@ -28,12 +30,17 @@ module davtrng_ctrl_tb;
     logic expected_bit = 1'b0;
     int unsigned seed = 32'd20261223;
 
-    davtrng_ctrl dut (
-        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(bypass),
-        .bypass_trim(bypass_trim), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim)
+    davtrng_logic dut (
+        .fclk(fclk), .enable(enable), .sclk(sclk), .raw(raw), .bypass(bypass), .bypass_trim(bypass_trim),
+        .xor_mode(2'd0), .bit_out(bit_out), .strobe(strobe), .ready(ready), .trim(trim), .alarm(alarm),
+        .alarm_cause(alarm_cause)
     );
 
     always #(FCLK_PERIOD / 2) fclk = ~fclk;
+
+    int alarms = 0;
+
+    always @(posedge alarm) alarms++;
 
     // Watch every strobe
     always @(posedge fclk) begin
@@ -152,6 +159,8 @@ module davtrng_ctrl_tb;
             check(ready == (edge_index == 4), $sformatf("ready is %0b after edge %0d of bypass set", ready, edge_index));
         end
         check(trim == 5'd27, $sformatf("trim %0d after bypass set, 27 expected", trim));
+
+        check(alarms == 0, $sformatf("%0d health alarms on random raw bits", alarms));
 
         // Enable low resets at once
         $display("enable drop");
