@@ -342,6 +342,8 @@ module davtrng_health_tb;
         while (!search_ended && edges < SEARCH_EDGES) @(sampled);
         check(search_ended && search_decisions == SEARCH_DECISIONS,
               $sformatf("%s: search ended %b after %0d decisions", where, search_ended, search_decisions));
+        $display("  search ended at code %0d with sum %0d, calibration ready %b", search_end_code, search_end_sum,
+                 dut.calibrated);
     endtask
 
     task automatic wait_tracking_decisions(input int count);
@@ -520,8 +522,6 @@ module davtrng_health_tb;
         start_case(where);
         power_up("model_slow_quiet.params");
         wait_search_end(where);
-        $display("  search ended at code %0d with sum %0d, calibration ready %b", search_end_code, search_end_sum,
-                 dut.calibrated);
         check(search_end_code == 5'd31, $sformatf("%s: search ended at code %0d", where, search_end_code));
         wait_tracking_decisions(6);
         $display("  %0d tracking decisions, %0d past the end", tracking_decisions, past_end_decisions);
@@ -550,8 +550,6 @@ module davtrng_health_tb;
         start_case(where);
         power_up("model_fast_loud.params");
         wait_search_end(where);
-        $display("  search ended at code %0d with sum %0d, calibration ready %b", search_end_code, search_end_sum,
-                 dut.calibrated);
         check(search_end_code == 5'd0 && search_withheld,
               $sformatf("%s: search ended at code %0d with sum %0d, withheld %b", where, search_end_code,
                         search_end_sum, search_withheld));
@@ -570,8 +568,6 @@ module davtrng_health_tb;
         start_case(where);
         power_up("model_slow_dead.params");
         wait_search_end(where);
-        $display("  search ended at code %0d with sum %0d, calibration ready %b", search_end_code, search_end_sum,
-                 dut.calibrated);
         check(search_end_code == 5'd31 && search_withheld,
               $sformatf("%s: search ended at code %0d with sum %0d, withheld %b", where, search_end_code,
                         search_end_sum, search_withheld));
