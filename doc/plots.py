@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 from meas import bits, raw  # noqa: E402
 
 
-def load_jitter_bench():
-    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -42,7 +42,7 @@ def triangle(run, out, label):
 
 
 def spectrum(run, out, label):
-    bench = load_jitter_bench()
+    bench = load_bench("jitter")
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in ("tt", "ss_cold", "ff_hot"):
         path = run / "jitter" / corner / "noise_vint.raw"
@@ -62,7 +62,6 @@ def spectrum(run, out, label):
 
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
-RAW_BITS = 131072
 
 
 def read_parameters(path):
@@ -122,13 +121,15 @@ def trajectory(run, out, label):
 
 def bit_statistics(run, out, label):
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))
+    raw_bits = load_bench("model").RAW_BITS
     ones = []
     xor_ones = []
     for corner in CORNERS:
-        # the raw rows take the first 2^17 of the run's 2^18 passed raw bits
-        record = bits.read_bit_record(run / "model" / corner / "model_bits.txt")[:RAW_BITS]
+        # Take the raw rows' bits, the first of the run's passed raw bits
+        folder = run / "model" / corner
+        record = bits.read_bit_record(folder / "model_bits.txt")[:raw_bits]
         ones.append(bits.ones_fraction(record))
-        xor_ones.append(bits.ones_fraction(bits.read_bit_record(run / "model" / corner / "model_output_bits.txt", "output")))
+        xor_ones.append(bits.ones_fraction(bits.read_bit_record(folder / "model_output_bits.txt", "output")))
         if corner == "tt":
             signed = record.astype(float) - record.mean()
             lags = np.arange(1, 17)
