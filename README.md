@@ -25,7 +25,7 @@ The leaf cells are hand-edited xschem schematics in `xschem/` (bias, noise_amp, 
 
 ## Results
 
-The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit 8a7ffc4, with shared/ beside it, an empty HOME and nothing else on the machine. It took 23 min 51 s and 169.0 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all five planted faults were caught (the Miller capacitor, the search's comparison, an RCT cutoff of 52, an APT that counts ones only, and the model's down ramp on the up slope). signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
+The table is copied from `build/signoff/davtrng/spec/table.md` of the clean-clone `.ci/run` of commit e7fab61, with shared/ beside it, an empty HOME and nothing else on the machine. It took 24 min 8 s and 171.1 CPU minutes and ended SIGNOFF PASS for both configurations: every row of the locked limits and of the project has a figure and was met, and all five planted faults were caught (the Miller capacitor, the search's comparison, an RCT cutoff of 52, an APT that counts ones only, and the model's down ramp on the up slope). signoff/noise_amp.toml passed whole in the same run (DRC, LVS, extraction, the phase-margin row at its five corners and the planted layout fault).
 
 The jitter, stretch and phase-margin rows run the drawn noise amplifier from its extraction (capacitance only). The other cells in those benches are schematics, so signoff labels the jitter rows "on the schematic" and the phase margin, whose bench holds noise_amp alone, "met". The model rows come from the real-number model running the logic RTL (davtrng_logic), with its parameters from block runs of the schematics at the same corner, and signoff labels them "on the schematic" too. The logic and flow rows come from Icarus and from the routed logic.
 
@@ -42,15 +42,15 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic at tt, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Slow edges after ready that strobe exactly one correct bit, as a share of all, transistors and logic, bypass code 0 | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Strobes before ready, transistors and logic | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.37339 | mA | tt code=31 | 0.37339 | 0.37339 | met on the schematic |
+| Supply current at the highest trim code, transistors at 1.8 V and 27 C | at most 0.6 | 0.36117 | mA | tt code=31 | 0.36117 | 0.36117 | met on the schematic |
 | Jitter sigma over fast period after calibration, model | at least 2, at most 4 | 2.8895 |  | ff_hot | 2.8895 | 2.954 | met on the schematic |
 | Ones fraction over 2^17 raw bits after calibration, model | at least 0.49, at most 0.51 | 0.49849 |  | ss_hot | 0.49849 | 0.50016 | met on the schematic |
 | Lag-1 autocorrelation magnitude of the raw bits, model | at most 0.01 | 0.0044345 |  | tt | 1.3806e-05 | 0.0044345 | met on the schematic (stretch) |
 | Mean slow period of the model against the transistors | at most 3 | 0.38954 | % | ff_cold | 0.22567 | 0.38954 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 | 0.7512 | ns | tt | 0.7512 | 0.7512 | met |
-| Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 | 0.0958 | ns | tt | 0.0958 | 0.0958 | met |
+| Worst setup slack at the slow and fast library corners, 8 ns fast period, 5 % derate | at least 0 | 0.6948 | ns | tt | 0.6948 | 0.6948 | met |
+| Worst hold slack at the slow and fast library corners, 5 % derate | at least 0 | 0.1008 | ns | tt | 0.1008 | 0.1008 | met |
 | Routing violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Slow-clock jitter estimate on every one of 30 mismatch samples, noise path on transistors | at least 35 | 55.589 | ns | ff_cold sample 20 | 55.589 | 87.599 | met on the schematic |
 | Untrimmed slow-clock frequency on every one of 30 mismatch samples, transistors | at least 150, at most 400 | 176.63 | kHz | ss_hot sample 9 | 176.63 | 193.7 | met on the schematic |
@@ -70,11 +70,11 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Slow periods from a collapse of the counted jitter to a tenth until the noise alarm, ready falling with it, model | at most 518 | 295 |  | tt | 286 | 295 | met on the schematic |
 | Failed checks of the real-number model against its equations: mean half periods, period sigma, FCLK period, duty and ones at codes 0, 16 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.95 fast periods, ends calibration 5.6 to 7.4 ms after enable, and raises ready after the start-up test, 10.1 to 13.2 ms after enable (doc/datasheet.md has the settled codes). Its first 2^17 raw bits after ready give min-entropy estimates of at least 0.985 (most common value) and 0.994 (Markov) per bit, and the 2^17 XOR-2 output bits of the same run a ones fraction of 0.4991 to 0.5015 and a lag-1 magnitude of at most 0.0031. The SP 800-22 p-values that the model bench prints (runs, block frequency and serial) lie between 0.019 and 0.998 for the raw bits and between 0.26 and 0.98 for the XOR-2 bits at the five corners. With the counted jitter cut to a tenth after the record, the noise alarm rose 286 to 295 slow periods later. The supply current at code 31 and tt is 0.3734 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.2894 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed davtrng_logic has 816 cells (8,106.5 um² of standard cells), with 0.751 ns of setup slack and 0.096 ns of hold slack.
+Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.95 fast periods, ends calibration 5.6 to 7.4 ms after enable, and raises ready after the start-up test, 10.1 to 13.2 ms after enable (doc/datasheet.md has the settled codes). Its first 2^17 raw bits after ready give min-entropy estimates of at least 0.985 (most common value) and 0.994 (Markov) per bit, and the 2^17 XOR-2 output bits of the same run a ones fraction of 0.4991 to 0.5015 and a lag-1 magnitude of at most 0.0031. The SP 800-22 p-values that the model bench prints (runs, block frequency and serial) lie between 0.019 and 0.998 for the raw bits and between 0.26 and 0.98 for the XOR-2 bits at the five corners. With the counted jitter cut to a tenth after the record, the noise alarm rose 286 to 295 slow periods later. The supply current at code 31 and tt is 0.3612 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.2772 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed davtrng_logic has 812 cells (8,166.6 um² of standard cells), with 0.695 ns of setup slack and 0.101 ns of hold slack.
 
 ## Curves
 
-The plots are written by `doc/plots.py` from the sign-off run of the CI of commit 8a7ffc4 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`), and doc/datasheet.md shows them all: the triangle, the noise on Cint, FCLK per code, the calibration trajectory and the raw bits' statistics.
+The plots are written by `doc/plots.py` from the sign-off run of the CI of commit e7fab61 (`python3 doc/plots.py --run build/signoff/davtrng/spec --label "..."`), and doc/datasheet.md shows them all: the triangle, the noise on Cint, FCLK per code, the calibration trajectory and the raw bits' statistics.
 
 ![Slow oscillator from enable at tt](doc/plots/slow_triangle_tt.png)
 
@@ -98,7 +98,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | `make layout` | Draws the noise amplifier core with Magic and writes build/layout/noise_amp.gds |
 | `make drift` | Calibrates the model at -40 C and 1.62 V and moves it to 125 C and 1.98 V, and the other way, at the tt, ss and ff corners (about 20 CPU minutes a corner, not in CI) |
 | `make seeds` | Runs the model bench at ss_hot (SEEDS_CORNER) and its testbench at ten further noise seeds, printing the SP 800-22 p-values, lag-1 and ones fraction of each (about 15 CPU minutes, not in CI) |
-| `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the calibration testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` (or none) |
+| `make test` | Netlists the cells, draws the core, runs the measurement tests (pytest) and the synchroniser and bypass testbench in Icarus, then `signoff run` whole on signoff/noise_amp.toml and signoff/davtrng.toml, and prints `signoff/pending` (or none) |
 
 `signoff sim signoff/davtrng.toml BENCH --corner tt` runs one bench at one corner while you work. `.ci/run` creates a venv under build/venv (installing python3-venv if the system lacks it), installs the Python packages there, puts it first on PATH and runs `make test` on a clean build; it passes with an empty HOME and with a Debian python3 that refuses installs into the system. For runs by hand, `python3 -m venv build/venv && build/venv/bin/pip install numpy scipy pytest matplotlib` and `build/venv/bin` first on PATH do the same.
 
@@ -125,7 +125,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The comparator's window is set by a hysteresis current that a small loop holds at VREF over 14 segments of res_high_po, steered across four segments of the same strip between the two tails, so the window is 0.9 V times 4/14 plus the share of its cross-coupled loads, about 0.29 V at every corner. The slow clock then follows Cint and the bench current but neither the resistor corner nor its temperature coefficient.
 
-After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.74 MHz at code 0 to 33.60 MHz at code 31 at tt (fast bench in the CI run of commit 8a7ffc4). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
+After enable rises the charge pump ramps Cint from vss, and the first rising SCLK edge comes when the triangle reaches VREF + 0.15 V. The OTA input is held at VREF and its output is disconnected from Cint until the second rising SCLK edge, so Cc is precharged before noise current reaches Cint and the first ramp starts from vss on the pump current alone. The ring runs at FCLK of 7.74 MHz at code 0 to 33.60 MHz at code 31 at tt (fast bench in the CI run of commit e7fab61). The sampler flop takes FCLK on every rising SCLK edge, and the logic loads bit from raw on the FCLK cycle in which its synchronised SCLK edge is detected, because raw has then been stable for two cycles.
 
 The jitter figure is the specification's .noise estimate: the thermal noise on Cint from the open noise path, integrated from the slow-clock frequency upward, times sqrt(2), over the triangle slope from a transient. The period that the logic counts is about 3.3 times that estimate, because it integrates the noise current over both half periods, and the jitter bench prints it as period_sigma_ns.
 
@@ -167,19 +167,19 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 
 | Bench | Runs in CI | CPU per run | CPU minutes |
 |---|---|---|---|
-| top, code 0 (tt, ss_cold, ff_hot) | 3 | 786 s | 39.3 |
-| top, code 31 (tt), to one period after the hold release | 1 | 804 s | 13.4 |
-| jitter (5 corners, 30 samples at ss_cold and at ff_cold), clock-gated hold flops, 2 ns cap, stop on the 12th slow edge | 65 | 58 s | 62.3 |
-| slow (5 corners, 30 samples at ss_hot), clock-gated hold flops, 2 ns cap | 35 | 35 s | 20.5 |
-| model (5 corners): block runs, the transistor oscillator beside them, then calibration, 2^18 raw bits in XOR-2 and the noise collapse in Icarus | 5 | 286 s | 23.8 |
-| fast (codes 0 and 31 at 5 corners, 30 samples at code 31 at three corners), 200 ps cap, stop on the 13th FCLK edge | 100 | 6 s | 9.8 |
-| trim_order (tt): top with bypass low through five trim codes to 9.9 us, the fast deck at the same codes beside it | 1 | 130 s | 2.2 |
-| flow (no corners): stock ORFS on two cores on davtrng_logic, then OpenSTA at four corners | 1 | 154 s wall | 2.6 |
-| logic (no corners): six testbenches of the logic and the model in Icarus, with tia_loop and hyst_loop | 11 | 49 s for logic, under 2 s for the others | 0.9 |
-| faults: the Miller capacitor at five corners (tia_loop), the search, two health-test faults and the model fault (logic bench each) | 9 | about 54 s for each logic bench | 4.0 |
-| the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the calibration testbench | | | not timed apart |
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 867 s | 43.4 |
+| top, code 31 (tt), to one period after the hold release | 1 | 869 s | 14.5 |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), clock-gated hold flops, 2 ns cap, stop on the 12th slow edge | 65 | 53 s | 57.5 |
+| slow (5 corners, 30 samples at ss_hot), clock-gated hold flops, 2 ns cap | 35 | 36 s | 21.2 |
+| model (5 corners): block runs, the transistor oscillator beside them, then calibration, 2^18 raw bits in XOR-2 and the noise collapse in Icarus | 5 | 290 s | 24.2 |
+| fast (codes 0 and 31 at 5 corners, 30 samples at code 31 at three corners), 200 ps cap, stop on the 13th FCLK edge | 100 | 6 s | 10.3 |
+| trim_order (tt): top with bypass low through five trim codes to 9.9 us, the fast deck at the same codes beside it | 1 | 126 s | 2.1 |
+| flow (no corners): stock ORFS on two cores on davtrng_logic, then OpenSTA at four corners | 1 | 183 s wall | 3.1 |
+| logic (no corners): six testbenches of the logic and the model in Icarus, with tia_loop and hyst_loop | 11 | 60 s for logic, under 2 s for the others | 1.0 |
+| faults: the Miller capacitor at five corners (tia_loop), the search, two health-test faults and the model fault (logic bench each) | 9 | 48 to 65 s for each logic bench | 3.6 |
+| the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the synchroniser and bypass testbench | | | not timed apart |
 
-The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit 8a7ffc4, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 23 min 51 s of wall time and 169.0 CPU minutes (`/usr/bin/time -v`: 10,027.0 s user and 115.5 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 861 s (the top run at tt and code 0); a 2-core machine would need about 85 minutes. The rows took 1332 s and the planted faults 74 s. The clean-clone CI of commit aa3acb4 before it, with the same figures in every row, took 40 min 6 s and 182.5 CPU minutes, because its model fault reran the model bench at five corners on one core after the rows for 18 minutes (doc/failures.rst). The earlier CIs of commits 56193a2 (26 min 49 s, 168.2 CPU minutes) and 015bcb1 (28 min 39 s, 176.6 CPU minutes) ran the calibration logic alone, without the health tests, the decorrelator and their benches. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md).
+The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit e7fab61, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 24 min 8 s of wall time and 171.1 CPU minutes (`/usr/bin/time -v`: 10,138.7 s user and 125.2 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 966 s (the top run at tt and code 0); a 2-core machine would need about 86 minutes. The rows took 1351 s and the planted faults 68 s. The CI of commit 8a7ffc4, whose logic still held davtrng_ctrl's unused strobe and bit registers, gave the same figures apart from the flow's and the logic's share of the supply current, and took 23 min 51 s and 169.0 CPU minutes. The clean-clone CI of commit aa3acb4 before it, with the same figures in every row, took 40 min 6 s and 182.5 CPU minutes, because its model fault reran the model bench at five corners on one core after the rows for 18 minutes (doc/failures.rst). The earlier CIs of commits 56193a2 (26 min 49 s, 168.2 CPU minutes) and 015bcb1 (28 min 39 s, 176.6 CPU minutes) ran the calibration logic alone, without the health tests, the decorrelator and their benches. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md).
 
 ## Open items
 

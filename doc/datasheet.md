@@ -11,7 +11,7 @@ Every figure below names its source and the run that made it:
 - **model**: the real-number model of the analog macro running the logic RTL (davtrng_logic), with its parameters taken from block runs on transistors at the same corner;
 - **flow**: the logic (davtrng_logic) after the stock OpenROAD flow on sky130_fd_sc_hd.
 
-Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit 8a7ffc4 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
+Unless another run is named, figures come from the sign-off run of the clean-clone CI of commit e7fab61 (`signoff run signoff/davtrng.toml`). Its corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low), ss_hot (ss, 1.98 V, 125 C, res and cap high) and ff_cold (ff, 1.62 V, -40 C, res and cap low). Minimum and maximum are over the five corners, typical is tt, and mismatch figures come from 30 fixed-seed Monte Carlo samples.
 
 ## Block diagram
 
@@ -87,11 +87,11 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | FCLK duty cycle under mismatch | code 31, 30 samples at tt, ss_cold and ff_hot | 49.823 |  | 50.106 | % | schematic |
 | FCLK of the ring driven by the logic against the fast oscillator, worst of codes 1, 2, 4 and 8 in bypass and 16 in the first calibration trial | tt |  | 0.19 |  | % | schematic with the logic |
 | **Whole circuit** | | | | | | |
-| Supply current, analog and logic | code 31, tt, FCLK 33.57 MHz (specification: at most 0.6 mA) |  | 0.373 |  | mA | schematic and flow |
+| Supply current, analog and logic | code 31, tt, FCLK 33.57 MHz (specification: at most 0.6 mA) |  | 0.361 |  | mA | schematic and flow |
 | Analog supply current | code 31, tt |  | 0.084 |  | mA | schematic |
 | Analog supply current | code 0, tt, ss_cold and ff_hot | 0.056 | 0.061 | 0.072 | mA | schematic |
-| Supply current, analog and logic | code 0, tt, ss_cold and ff_hot | 0.111 | 0.128 | 0.128 | mA | schematic and flow |
-| Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.522 |  | mW | flow |
+| Supply current, analog and logic | code 0, tt, ss_cold and ff_hot | 0.109 | 0.125 | 0.125 | mA | schematic and flow |
+| Logic power | tt library, FCLK 33.7 MHz (code 31 at tt), inputs at 10 % activity |  | 0.500 |  | mW | flow |
 | Slow edges after ready strobing exactly one correct bit | bypass code 0, eight scored edges, tt, ss_cold and ff_hot | 1 | 1 | 1 |  | schematic with the logic |
 | Raw bits unequal to FCLK just before their slow edge | bypass code 0, 10 to 11 scored edges, tt, ss_cold and ff_hot | 0 | 0 | 0 |  | schematic with the logic |
 | **Calibration** | | | | | | |
@@ -107,8 +107,8 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | Enable to ready, after the start-up test | bypass low, five corners | 10.07 | 11.38 | 13.16 | ms | model |
 | Slow periods from a collapse of the counted jitter to a tenth until the noise alarm | after the record, five corners (at most 518) | 286 | 295 | 295 |  | model |
 | **Control logic** | | | | | | |
-| Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.751 |  |  | ns | flow |
-| Hold slack | the same corners, 5 % derate | 0.096 |  |  | ns | flow |
+| Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.695 |  |  | ns | flow |
+| Hold slack | the same corners, 5 % derate | 0.101 |  |  | ns | flow |
 
 ## Timing
 
@@ -189,10 +189,10 @@ Each bit of xor_mode passes a two-flop synchroniser, and a new value is taken on
 | Part | Area | Power | Source |
 |---|---|---|---|
 | Noise amplifier core (drawn) | 162.9 by 215.3 um, 35,041 um2 | part of the analog supply current | layout |
-| Logic (davtrng_logic) | 816 cells, 8,107 um2 of standard cells | 0.522 mW at tt and FCLK 33.7 MHz | flow |
-| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW); with the logic at FCLK 33.57 MHz, 0.373 mA | schematic and flow |
+| Logic (davtrng_logic) | 812 cells, 8,167 um2 of standard cells | 0.500 mW at tt and FCLK 33.7 MHz | flow |
+| Analog macro at code 31, tt | not drawn yet, apart from the noise amplifier core | 0.084 mA from 1.8 V (0.151 mW); with the logic at FCLK 33.57 MHz, 0.361 mA | schematic and flow |
 
-The calibration logic alone took 540 cells, far above the first plan's budget of about 150, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The health tests and the decorrelator add 276 cells, so the logic stays inside the later budget of about 900 cells and 10,000 um2. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
+The calibration logic alone took 540 cells, far above the first plan's budget of about 150, because the 12-bit period counter, the down-counting difference, the 16-bit sum, the window bookkeeping and the synchronisers come to about 90 flip-flops before the flow adds clock buffers and hold delay cells. The health tests and the decorrelator add 272 cells, so the logic stays inside the later budget of about 900 cells and 10,000 um2. The logic's power scales with FCLK, which calibration sets near 11 to 15 MHz, so in operation it draws less than half the figure above.
 
 ## Curves
 

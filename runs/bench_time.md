@@ -245,3 +245,22 @@ The clean-clone `.ci/run` of commit 8a7ffc4 (shared/ beside it, an empty HOME, n
 | faults: miller_cap_small (tia_loop, 5 corners), search_keeps_wrong_side, health_rct_cutoff_52, health_apt_ones_only, down_ramp_up_slope (logic each) | 9 | 4.0 min | 70 s |
 
 No run came near 20 minutes.
+
+### Clean-clone CI of commit e7fab61
+
+davtrng_ctrl lost its own strobe and bit registers, which davtrng_logic left unused, and the flow's power record was taken again. The clean-clone `.ci/run` of commit e7fab61 took 24 min 8 s of wall time and 171.1 CPU minutes (10,138.7 s user and 125.2 s system). Every figure equals that of the CI of commit 8a7ffc4 apart from the flow's (812 cells against 816) and the logic's share of the supply current.
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| top, code 0 (tt, ss_cold, ff_hot) | 3 | 43.4 min | 966 s (tt) |
+| top, code 31 (tt) | 1 | 14.5 min | 869 s |
+| jitter (5 corners, 30 samples at ss_cold and at ff_cold), 2 ns cap | 65 | 57.5 min | 67 s |
+| slow (5 corners, 30 samples at ss_hot), 2 ns cap | 35 | 21.2 min | 43 s |
+| model (5 corners), 2^18 raw bits in XOR-2 | 5 | 24.2 min | 311 s |
+| fast (codes 0 and 31 at 5 corners, 90 samples at code 31) | 100 | 10.3 min | 19 s |
+| trim_order (tt) | 1 | 2.1 min | 126 s |
+| flow on davtrng_logic (two cores) | 1 | 3.1 min | 183 s |
+| logic (six testbenches), tia_loop, hyst_loop | 11 | 1.0 min | 60 s |
+| faults: miller_cap_small (tia_loop, 5 corners), search_keeps_wrong_side, health_rct_cutoff_52, health_apt_ones_only, down_ramp_up_slope (logic each) | 9 | 3.6 min | 65 s |
+
+No run came near 20 minutes.
