@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault. Rows F1 to F10 come from the later review of the first cut and of the plan for the work after it. Rows H1 to H6 come from the review of the plan for the health tests and the decorrelator, and G1 to G9 from the review of the calibrated design.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each fault below was shown with a concrete failing case, and the plan was changed for each. No limit of the specification was eased. Figures in the failing cases are the reviewers' arithmetic, except where a run is named. The last column names the test or run that covers the fault. Rows F1 to F10 come from the later review of the first cut and of the plan for the work after it. Rows H1 to H6 come from the review of the plan for the health tests and the decorrelator, and G1 to G10 from the review of the calibrated design.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +183,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
      - Serious
      - No change. Ten further seeds at ss_hot pass every test on today's parameters and on those of commit 4617012, whose seed 1 gives the failing record bit for bit. The deviation is present before any tracking step, and a copy of the model's random source gives uniform p-values over 1000 seeds, so the record is one draw of the noise (doc/failures.rst).
      - ``make seeds`` on commit 9dff6fa (runs/ss_hot_seeds.md): least p-value 0.12, largest lag-1 0.0043 over seeds 1 to 11. The model bench prints the runs, block frequency and serial p-values of the raw and XOR-2 bits at every corner: in the CI of commit 8a7ffc4 the least raw p-value is 0.019 (serial, ff_cold) and the least XOR-2 p-value 0.26.
+   * - G10
+     - Enable rising with vdd resets no hold flop or logic; in the review's transistor run at ss_cold the first SCLK edge came 33.5 us after enable.
+     - Moderate
+     - Pin tables: hold enable low until vdd settles.
+     - No bench ramps vdd.

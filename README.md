@@ -70,7 +70,7 @@ The jitter, stretch and phase-margin rows run the drawn noise amplifier from its
 | Slow periods from a collapse of the counted jitter to a tenth until the noise alarm, ready falling with it, model | at most 518 | 295 |  | tt | 286 | 295 | met on the schematic |
 | Failed checks of the real-number model against its equations: mean half periods, period sigma, FCLK period, duty and ones at codes 0, 16 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.95 fast periods, ends calibration 5.6 to 7.4 ms after enable, and raises ready after the start-up test, 10.1 to 13.2 ms after enable (doc/datasheet.md has the settled codes). Its first 2^17 raw bits after ready give min-entropy estimates of at least 0.985 (most common value) and 0.994 (Markov) per bit, and the 2^17 XOR-2 output bits of the same run a ones fraction of 0.4991 to 0.5015 and a lag-1 magnitude of at most 0.0031. The SP 800-22 p-values that the model bench prints (runs, block frequency and serial) lie between 0.019 and 0.998 for the raw bits and between 0.26 and 0.98 for the XOR-2 bits at the five corners. With the counted jitter cut to a tenth after the record, the noise alarm rose 286 to 295 slow periods later. The supply current at code 31 and tt is 0.3612 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.2772 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed davtrng_logic has 812 cells (8,166.6 um² of standard cells), with 0.695 ns of setup slack and 0.101 ns of hold slack.
+Per corner in the same run, the jitter estimate is 71.0 ns at tt, 82.7 ns at ss_cold, 57.4 ns at ff_hot, 79.4 ns at ss_hot, 58.3 ns at ff_cold, and the slow clock runs at 205.2, 177.1, 231.2, 183.3, 229.2 kHz. The top bench scored eight slow edges after ready at tt, ss_cold and ff_hot in bypass, every one equal to the sampler's output, with no strobe before ready, and raw equal to FCLK just before every slow edge after the first (11, 10 and 11 edges, one skipped at ss_cold for an FCLK edge within 0.5 ns). With bypass low the model calibrates to a counted jitter of 2.89 to 2.95 fast periods, ends calibration 5.6 to 7.4 ms after enable, and raises ready after the start-up test, 10.1 to 13.2 ms after enable (doc/datasheet.md has the settled codes). Its first 2^17 raw bits after ready give min-entropy estimates of at least 0.985 (most common value) and 0.994 (Markov) per bit, and the 2^17 XOR-2 output bits of the same run a ones fraction of 0.4991 to 0.5015 and a lag-1 magnitude of at most 0.0031. The SP 800-22 p-values that the model bench prints (runs, block frequency and serial) lie between 0.019 and 0.998 for the raw bits and between 0.26 and 0.98 for the XOR-2 bits at the five corners. With the counted jitter cut to a tenth at the end of the record, the noise alarm rose 286 to 295 slow periods later; the delay depends on where in the 256-period tracking window the collapse falls. The supply current at code 31 and tt is 0.3612 mA: 0.0840 mA of analog transistors, averaged over the slow period after the hold release, and 0.2772 mA of logic at the run's FCLK of 33.57 MHz, from the flow's leakage and energy per cycle (flow/logic_power.txt). The routed davtrng_logic has 812 cells (8,166.6 um² of standard cells), with 0.695 ns of setup slack and 0.101 ns of hold slack.
 
 ## Curves
 
@@ -109,7 +109,7 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | in | 5 uA from the bench into an NMOS diode |
 | vref | in | 0.90 V from the bench |
-| enable | in | high runs the macro, low powers it down and resets the logic |
+| enable | in | high runs the macro, low powers it down and resets the logic. Hold enable low until vdd has settled between 1.62 and 1.98 V. |
 | bypass | in | high skips calibration and uses bypass_trim. A change of bypass, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls and no strobe comes until ready rises again |
 | bypass_trim[4:0] | in | trim code used in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
 | xor_mode[1:0] | in | output bit is the raw bit (0) or the XOR of 2, 4 or 8 raw bits (1, 2, 3). Each bit is synchronised to FCLK, and a new value is taken once it has held for two FCLK cycles |

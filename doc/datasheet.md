@@ -41,7 +41,7 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | vss | supply | in | 0 V | ground |
 | ibias | analog | in | 5 uA into an NMOS diode, about 0.6 to 0.9 V | bias current, from a source of 10 MOhm or more |
 | vref | analog | in | 0.90 V | reference of the triangle's centre and of every input pair, through at most 1 kOhm |
-| enable | digital | in | 0 to vdd | high runs the macro; low powers the analog blocks down, clamps Cint to vss and resets the logic asynchronously |
+| enable | digital | in | 0 to vdd | high runs the macro; low powers the analog blocks down, clamps Cint to vss and resets the logic asynchronously. Hold enable low until vdd has settled between 1.62 and 1.98 V. |
 | bypass | digital | in | 0 to vdd | high skips calibration and drives bypass_trim onto the ring. A change, synchronised to FCLK, restarts the sequence in the new mode within three FCLK cycles: ready falls, and no strobe comes until it rises again |
 | bypass_trim[4:0] | digital | in | 0 to vdd | trim code in bypass, a static word. In bypass a change reaches trim on the next FCLK cycle and ready stays high |
 | xor_mode[1:0] | digital | in | 0 to vdd | output bit is the raw bit (0) or the XOR of 2, 4 or 8 raw bits (1, 2, 3). Each bit is synchronised to FCLK, and a new value is taken once it has held for two FCLK cycles |
@@ -105,14 +105,14 @@ Unless another run is named, figures come from the sign-off run of the clean-clo
 | Model mean slow period against the transistor oscillator | five corners (specification: within 3 %) | 0.23 | 0.27 | 0.39 | % | model |
 | Enable to the end of calibration | bypass low, five corners | 5.63 | 6.36 | 7.36 | ms | model |
 | Enable to ready, after the start-up test | bypass low, five corners | 10.07 | 11.38 | 13.16 | ms | model |
-| Slow periods from a collapse of the counted jitter to a tenth until the noise alarm | after the record, five corners (at most 518) | 286 | 295 | 295 |  | model |
+| Slow periods from a collapse of the counted jitter to a tenth until the noise alarm | collapse at the end of the record, five corners (at most 518); the delay depends on where in the 256-period tracking window the collapse falls | 286 | 295 | 295 |  | model |
 | **Control logic** | | | | | | |
 | Setup slack at an 8 ns FCLK period | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, 5 % derate | 0.695 |  |  | ns | flow |
 | Hold slack | the same corners, 5 % derate | 0.101 |  |  | ns | flow |
 
 ## Timing
 
-The macro starts when enable rises. The charge pump ramps Cint from vss and the first rising SCLK edge comes when the triangle reaches the upper trip point. The noise amplifier's output is held off Cint until the second rising SCLK edge, so the first periods are set by the pump alone, and the period settles within 0.6 % over the five periods after that release.
+The macro starts when enable rises. Enable low is the only reset of the logic and of the noise amplifier's hold flops. With enable tied high or rising with the supply, the logic starts in an unknown state and the first SCLK edge can come later than the specification's 30 us. The charge pump ramps Cint from vss and the first rising SCLK edge comes when the triangle reaches the upper trip point. The noise amplifier's output is held off Cint until the second rising SCLK edge, so the first periods are set by the pump alone, and the period settles within 0.6 % over the five periods after that release.
 
 | Event | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The logic bench (`benches/logic.py`, Icarus, with the real-number model where a 
 | Dead noise source in bypass at code 0 | no alarm, as the window test is off (longest run 3, 512 to 515 ones a window) | logic bench |
 | Counted jitter near 100 ns, search ending at code 31 with a sum of 666 | ready dropped by the first tracking window, never on the pin | logic bench |
 | Counted jitter near 500 ns, search ending at code 0 with a sum of 1563 | ready withheld | logic bench |
-| Counted jitter cut to a tenth after the record | noise-monitor alarm after 286 to 295 slow periods, ready falling | model, five corners |
+| Counted jitter cut to a tenth at the end of the record | noise-monitor alarm after 286 to 295 slow periods, ready falling; the delay depends on where in the 256-period tracking window the collapse falls | model, five corners |
 | Healthy source, 2^20 raw bits at ones probabilities of 0.503 and 0.498 | no alarm | logic bench, health tests alone |
 
 xor_mode selects how many raw bits make one output bit.
