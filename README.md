@@ -179,7 +179,7 @@ Every run is one ngspice thread. The table gives each bench's runs in `signoff r
 | faults: the Miller capacitor at five corners (tia_loop), the search, two health-test faults and the model fault (logic bench each) | 9 | 48 to 65 s for each logic bench | 3.6 |
 | the rest: Python venv and packages, netlists, Magic, signoff/noise_amp.toml with its fault, pytest and the synchroniser and bypass testbench | | | not timed apart |
 
-The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit e7fab61, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 24 min 8 s of wall time and 171.1 CPU minutes (`/usr/bin/time -v`: 10,138.7 s user and 125.2 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 966 s (the top run at tt and code 0); a 2-core machine would need about 86 minutes. The rows took 1351 s and the planted faults 68 s. The CI of commit 8a7ffc4, whose logic still held davtrng_ctrl's unused strobe and bit registers, gave the same figures apart from the flow's and the logic's share of the supply current, and took 23 min 51 s and 169.0 CPU minutes. The clean-clone CI of commit aa3acb4 before it, with the same figures in every row, took 40 min 6 s and 182.5 CPU minutes, because its model fault reran the model bench at five corners on one core after the rows for 18 minutes (doc/failures.rst). The earlier CIs of commits 56193a2 (26 min 49 s, 168.2 CPU minutes) and 015bcb1 (28 min 39 s, 176.6 CPU minutes) ran the calibration logic alone, without the health tests, the decorrelator and their benches. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md). The clean-clone `.ci/run` of commit c5fbfff, which changed documents only, ended SIGNOFF PASS for both configurations with the results table identical row for row, but took 42 min 38 s and 301.2 CPU minutes (`/usr/bin/time -v`: 17,909.1 s user and 160.2 s system), over both aims, with nothing else on the machine: its rows took 2403 s and its planted faults 104 s, 1.78 and 1.53 times those of commit e7fab61 for the same runs, so the difference lies in the machine it ran on and not in the work.
+The per-run times are the sums of the wall times of the run folders of the clean-clone `.ci/run` of commit e7fab61, with all eight cores busy and nothing else on the machine, so each sum stands for the bench's CPU time. That CI took 24 min 8 s of wall time and 171.1 CPU minutes (`/usr/bin/time -v`: 10,138.7 s user and 125.2 s system), inside the aims of 30 minutes and 200 CPU minutes, and the longest run took 966 s (the top run at tt and code 0); a 2-core machine would need about 86 minutes. The rows took 1351 s and the planted faults 68 s. The CI of commit 8a7ffc4, whose logic still held davtrng_ctrl's unused strobe and bit registers, gave the same figures apart from the flow's and the logic's share of the supply current, and took 23 min 51 s and 169.0 CPU minutes. The clean-clone CI of commit aa3acb4 before it, with the same figures in every row, took 40 min 6 s and 182.5 CPU minutes, because its model fault reran the model bench at five corners on one core after the rows for 18 minutes (doc/failures.rst). The earlier CIs of commits 56193a2 (26 min 49 s, 168.2 CPU minutes) and 015bcb1 (28 min 39 s, 176.6 CPU minutes) ran the calibration logic alone, without the health tests, the decorrelator and their benches. The CI of commit c172ab9 had taken 79 min 56 s and 428.9 CPU minutes with two other runs beside it. The jitter and slow benches' 100 transients of the slow oscillator fell from about 264 CPU minutes to 79 once the hold flops' clock was gated after the release, which let them run at a 2 ns cap with chgtol 1e-16 (runs/bench_time.md, runs/step_comparison.md). On the machine of the later runs, the clean-clone `.ci/run` of commit 4d41da4 with shared/ beside it (the lock compared) ended SIGNOFF PASS for both configurations with the results table identical row for row, but took 50 min 5 s and 346.8 CPU minutes (20,644.0 s user and 165.5 s system) with nothing else on the machine, and its longest run took 1434 s (top, ss_cold), over all three aims. There the slow bench at tt alone took 85.6 s (`signoff sim signoff/davtrng.toml slow --corner tt --samples 0`, 205.201 kHz as in the table), against 36 s a slow run in the CI of e7fab61 with eight runs at once, so one core of that machine ran the same slow run about 2.4 times slower, and no run's work changed. The clean-clone CI of commit c5fbfff on it, without shared/ beside it, took 42 min 38 s and 301.2 CPU minutes.
 
 ## Open items
 
